@@ -1,0 +1,78 @@
+# DECAL: simulation, tests and sign-off
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+
+.PHONY: all install logic sim test pytest rtl-test signoff tables blocks cputime clean
+
+all: sim
+
+# tools and Python packages
+build/.apt:
+	@mkdir -p build
+	if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
+	  apt-get update -qq && apt-get install -y -qq --no-install-recommends patch rsync >/dev/null; fi
+	@for tool in ngspice iverilog vvp yosys signoff patch; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@touch $@
+
+$(VENV)/.done: pyproject.toml build/.apt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e ".[test]"
+	@touch $@
+
+install: $(VENV)/.done
+
+# search logic: Icarus image for d_cosim, standard-cell netlist for the power-down bench
+LOGIC_SRC := rtl/decal_search.sv
+
+logic: build/logic/decal_search.vvp build/logic/decal_search.spice
+
+build/logic/decal_search.vvp: $(LOGIC_SRC)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(LOGIC_SRC)
+
+build/logic/decal_search.spice: $(LOGIC_SRC) rtl/synth.ys
+	@mkdir -p build/logic
+	yosys -q -s rtl/synth.ys
+
+# the main job: detection at the typical corner
+sim: install logic
+	signoff sim signoff/decal.toml detect --corner $(CORNER) --samples 0
+	@cat build/signoff/decal.sim.detect/spec/detect/$(CORNER)*/detect_gamma.txt
+
+# tests and sign-off
+pytest: install
+	$(PY) -m pytest -q
+
+rtl-test: logic
+	$(MAKE) -C rtl/tb
+
+signoff: install logic
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=$$?; \
+	done; exit $$status
+
+cputime: install
+	$(PY) -m decal.cputime build/signoff
+
+test: pytest rtl-test signoff cputime
+
+# sizing tables, committed beside their generators
+tables: install
+	$(PY) -m decal.gmid
+	$(PY) -m decal.delay
+
+clean:
+	rm -rf build/signoff build/logic
