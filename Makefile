@@ -34,17 +34,25 @@ $(VENV)/.done: pyproject.toml build/.apt
 install: $(VENV)/.done
 
 # search logic: Icarus image for d_cosim, standard-cell netlist for the power-down bench
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_MODELS := $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 LOGIC_SRC := rtl/decal_search.sv
 
 logic: build/logic/decal_search.vvp build/logic/decal_search.spice
 
-build/logic/decal_search.vvp: $(LOGIC_SRC)
+build/logic/decal_search.vvp: $(LOGIC_SRC) build/.apt
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(LOGIC_SRC)
+	iverilog -g2012 -o $@ -s decal_search $(LOGIC_SRC) $(CELL_MODELS) 2> build/logic/iverilog.log \
+	  || { cat build/logic/iverilog.log; exit 1; }
 
-build/logic/decal_search.spice: $(LOGIC_SRC) rtl/synth.ys
+build/logic/decal_search_tb.vvp: $(LOGIC_SRC) rtl/tb/decal_search_tb.sv build/.apt
 	@mkdir -p build/logic
-	yosys -q -s rtl/synth.ys
+	iverilog -g2012 -o $@ -s decal_search_tb $(LOGIC_SRC) rtl/tb/decal_search_tb.sv $(CELL_MODELS) \
+	  2> build/logic/iverilog_tb.log || { cat build/logic/iverilog_tb.log; exit 1; }
+
+build/logic/decal_search.spice: $(LOGIC_SRC) rtl/synth.tcl build/.apt
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 
 # the main job: detection at the typical corner
 sim: install logic
@@ -55,8 +63,8 @@ sim: install logic
 pytest: install
 	$(PY) -m pytest -q
 
-rtl-test: logic
-	$(MAKE) -C rtl/tb
+rtl-test: build/logic/decal_search_tb.vvp
+	vvp -n $<
 
 signoff: install logic
 	@status=0; for config in $(CONFIGS); do \

@@ -1,0 +1,29 @@
+"""Detected Gamma at the settled code: zero, CAL and four loads at |Gamma| 0.5, on transistors."""
+
+import sys
+
+from decal import detection, iqcal, spice
+
+
+def main():
+    context = spice.signoff_context()
+
+    # comparator at preset codes first, as the IQ calibration bench does
+    code, iq_phase, decisions = iqcal.settle_code(context)
+    print(f"code = {code}")
+    print(f"iq_phase_deg = {iq_phase:.4g}")
+
+    result = detection.run_detection(context, code=code)
+    logic_uw = detection.logic_power_uw(context)
+    detection.report(result, context["folder"])
+    print(f"logic_power_uw = {logic_uw:.4g}")
+    print(f"power_mw = {result['analog_power_mw'] + logic_uw / 1000:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"detect: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,71 @@
+"""Settling time of a sampled waveform after a step."""
+
+import numpy as np
+
+
+class SettleError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 3 or value.shape != time.shape:
+        raise SettleError("time and value are not matching sampled waveforms")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise SettleError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise SettleError("time does not increase")
+    return time, value
+
+
+def final_value(time, value, start, stop, tail=0.2):
+    """Time-weighted mean over the last TAIL fraction of the window."""
+    time, value = _checked(time, value)
+    begin = stop - tail * (stop - start)
+    inside = (time > begin) & (time < stop)
+    if not np.any(inside):
+        raise SettleError("the tail of the window holds no sample")
+    t = np.concatenate(([begin], time[inside], [stop]))
+    v = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - begin))
+
+
+def settling_time(time, value, start, stop, band, tail=0.2):
+    """Time from the step at START until VALUE stays within BAND of its final value.
+
+    The final value is the mean over the last TAIL of the window up to STOP. A waveform that is
+    still outside the band in that tail has not settled, and raises.
+    """
+    time, value = _checked(time, value)
+    if not band > 0:
+        raise SettleError("the band must be positive")
+    if not 0 < tail < 1:
+        raise SettleError("the tail must be a fraction of the window")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise SettleError(f"window {start:g} to {stop:g} is not inside the waveform")
+    final = final_value(time, value, start, stop, tail)
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    error = np.abs(value[inside] - final)
+    if t.size < 3:
+        raise SettleError("the window holds too few samples")
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1 or t[last] >= stop - tail * (stop - start):
+        raise SettleError("the waveform has not settled within the window")
+    # interpolate the final crossing into the band
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def worst_settling(time, value, steps, band, tail=0.2):
+    """Worst settling time over several steps, each a (start, stop) window, and its index."""
+    steps = list(steps)
+    if not steps:
+        raise SettleError("no steps given")
+    times = [settling_time(time, value, start, stop, band, tail) for start, stop in steps]
+    index = int(np.argmax(times))
+    return times[index], index

@@ -1,0 +1,176 @@
+"""Bench decks around the DECAL top: network, PA, loads, drivers and the detection time plan."""
+
+from dataclasses import dataclass, field
+
+from decal import spice
+
+F_LO = 2.4e9
+T_LO = 1 / F_LO
+T_SYS = 31.25e-9
+PA_DETECT = 0.49        # differential source amplitude for -6 dBm into a matched antenna
+PA_OFF_MODE = 0.977     # 0 dBm
+SEGMENT = 60e-9         # one detection state
+WINDOW = 36 * T_LO      # averaging window at the end of each state, whole LO periods
+STATES = ["zero", "cal", "load_45", "load_135", "load_225", "load_315"]
+
+
+@dataclass
+class Plan:
+    """When each detection state starts, and what the bench drives in it."""
+    start: float
+    states: list = field(default_factory=lambda: list(STATES))
+    segment: float = SEGMENT
+
+    def begin(self, index):
+        return self.start + index * self.segment
+
+    def end(self, index):
+        return self.begin(index + 1)
+
+    @property
+    def stop(self):
+        return self.end(len(self.states) - 1)
+
+    def window(self, index):
+        return self.end(index) - WINDOW, self.end(index)
+
+
+def pwl(points, edge=200e-12):
+    """A PWL source text stepping through (time, value) pairs with EDGE-long ramps."""
+    text = []
+    last = None
+    for time, value in points:
+        if last is not None and value != last:
+            text.append(f"{time:.6e} {last:.6g}")
+            text.append(f"{time + edge:.6e} {value:.6g}")
+        elif last is None:
+            text.append(f"0 {value:.6g}")
+        last = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def includes(context, extra=()):
+    lines = [
+        f".include {context['header']}",
+        f".include {context['netlist']}",
+        f".include {spice.STDCELL_SPICE}",
+        f".include {spice.ROOT}/benches/lib/hybrid.spice",
+        f".include {spice.ROOT}/spice/decal.spice",
+    ]
+    lines += [f".include {path}" for path in extra]
+    return "\n".join(lines)
+
+
+def supplies_and_clock(vdd, clock_from=0.0):
+    """DECAL's VDD, the bench driver supply and the 2.4 GHz clock through a kit buffer.
+
+    CLK is held low until CLOCK_FROM. Bench drivers sit on vdrv so that only DECAL's own
+    current flows in Vdd.
+    """
+    high = T_LO / 2 - 50e-12
+    return "\n".join([
+        f"Vdd vdd 0 {vdd}",
+        f"Vdrv vdrv 0 {vdd}",
+        f"Vclk clk_src 0 pulse(0 {vdd} {clock_from:.6e} 50p 50p {high:.6e} {T_LO:.6e})",
+        "Xclk_buf clk clk_src vdrv 0 sg13g2_buf_4",
+    ])
+
+
+def driven(node, source_text):
+    """A bench control signal through a kit buffer on the driver supply."""
+    return f"V{node} {node}_src 0 {source_text}\nX{node}_buf {node} {node}_src vdrv 0 sg13g2_buf_1"
+
+
+def load_lines(node, suffix, resistance, inductance=None, capacitance=None):
+    """An ideal series R with L or C from NODE to ground."""
+    if inductance and capacitance:
+        raise ValueError("a bench load has an L or a C, not both")
+    if not inductance and not capacitance:
+        return [f"Rload{suffix} {node} 0 {resistance:.6g}"]
+    part = f"Lload{suffix} {node}_m 0 {inductance:.6g}" if inductance else f"Cload{suffix} {node}_m 0 {capacitance:.6g}"
+    return [f"Rload{suffix} {node} {node}_m {resistance:.6g}", part]
+
+
+def network(plan, loads, amplitude=PA_DETECT, zero_state="zero"):
+    """PA, hybrid and the antenna loads stepped by bench switches.
+
+    LOADS maps each load state of the plan to (R, L, C) with L or C None.
+    """
+    lines = [
+        "Xpa sp sn amp pa",
+        "Xhybrid xa xt xo sp sn hybrid",
+        ".model bench_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e9",
+    ]
+
+    # PA off only in the zero state
+    amp_points = [(0, amplitude)]
+    for index, state in enumerate(plan.states):
+        amp_points.append((plan.begin(index), 0.0 if state == zero_state else amplitude))
+    lines.append(f"Vamp amp 0 {pwl(amp_points, edge=1e-9)}")
+
+    # antenna loads: the first one also stands during the zero and CAL states
+    order = [state for state in plan.states if state.startswith("load_")]
+    for number, name in enumerate(order):
+        points = [(0, 1.0 if number == 0 else 0.0)]
+        for index, state in enumerate(plan.states):
+            if state.startswith("load_"):
+                points.append((plan.begin(index), 1.0 if state == name else 0.0))
+        lines.append(f"Vsel_{name} sel_{name} 0 {pwl(points, edge=100e-12)}")
+        lines.append(f"S_{name} ant ld_{name} sel_{name} 0 bench_switch")
+        lines += load_lines(f"ld_{name}", f"_{name}", *loads[name])
+    return "\n".join(lines)
+
+
+def cal_control(plan):
+    points = [(0, 0.0)]
+    for index, state in enumerate(plan.states):
+        points.append((plan.begin(index), 1.0 if state == "cal" else 0.0))
+    return points
+
+
+def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_rise=40e-9, probes=()):
+    """The whole analog top in detection, with the code either preset or set by the search logic.
+
+    With a preset CODE the bench drives the code bits and enables through kit buffers on vdrv.
+    With LOGIC_VVP the search logic runs in Icarus through d_cosim, from a rising EN, and the
+    detection states of PLAN must start after DONE.
+    """
+    vdd = context["vdd"]
+    lines = [title, includes(context), ".option num_threads=1", ".options method=gear reltol=1e-4", ""]
+    lines.append(supplies_and_clock(vdd))
+
+    if logic_vvp is None:
+        for bit in range(8):
+            level = vdd if (code >> bit) & 1 else 0
+            lines.append(driven(f"code{bit}", f"dc {level}"))
+        on = f"pwl(0 0 {en_rise:.6e} 0 {en_rise + 2e-10:.6e} {vdd})"
+        lines.append(driven("en_dtc", on))
+        lines.append(driven("en_rx", on))
+        lines += ["Ven_pd en_pd 0 0", "Ven_comp en_comp 0 0", "Vstrobe strobe 0 0"]
+    else:
+        cosim = (spice.ROOT / "benches" / "lib" / "search_cosim.spice").read_text()
+        lines.append(cosim.replace("$ROOT/build/logic/decal_search.vvp", str(logic_vvp)))
+        high = T_SYS / 2 - 100e-12
+        lines.append(driven("clk_sys", f"pulse(0 {vdd} 10n 100p 100p {high:.6e} {T_SYS:.6e})"))
+        lines.append(driven("rst_n", f"pwl(0 0 20n 0 20.2n {vdd})"))
+        lines.append(driven("en", f"pwl(0 0 {en_rise:.6e} 0 {en_rise + 2e-10:.6e} {vdd})"))
+        lines.append("Xsearch clk_sys rst_n en dec code0 code1 code2 code3 code4 code5 code6 code7"
+                     " strobe en_dtc en_pd en_comp en_rx done vdd 0 search")
+
+    cal = cal_control(plan)
+    lines.append(driven("cal", pwl([(t, v * vdd) for t, v in cal])))
+    lines.append("Xdut clk strobe en_dtc en_pd en_comp en_rx cal code0 code1 code2 code3 code4 code5"
+                 " code6 code7 dec xa xt xo ant vip vin vqp vqn vdd 0 decal")
+    lines.append(network(plan, loads))
+
+    saved = ["v(vip)", "v(vin)", "v(vqp)", "v(vqn)", "i(vdd)"] + list(probes)
+    lines += [
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 10p {plan.stop:.6e} 0 20p",
+        "wrdata detect.txt " + " ".join(saved),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved

@@ -1,0 +1,32 @@
+* gm stage on the transformer tap, self-biased inverters in I and Q halves
+.subckt gm in outi outq en vdd vss
+
+* enable
+XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* I half
+XCi in gi cap_cmim w=37u l=37u
+XRi outi gi vss rppd w=0.5u l=72u b=3
+XCzi outi gi cap_cmim w=10u l=10u
+XMpi outi gi spi vdd sg13_lv_pmos w=24u l=0.26u ng=4
+XMni outi gi sni vss sg13_lv_nmos w=6u l=0.26u ng=2
+XMhi spi enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XMfi sni en vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+
+* Q half
+XCq in gq cap_cmim w=37u l=37u
+XRq outq gq vss rppd w=0.5u l=72u b=3
+XCzq outq gq cap_cmim w=10u l=10u
+XMpq outq gq spq vdd sg13_lv_pmos w=24u l=0.26u ng=4
+XMnq outq gq snq vss sg13_lv_nmos w=6u l=0.26u ng=2
+XMhq spq enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+XMfq snq en vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+
+* estimated wiring
+Cwin in vss 10f
+Cwgi gi vss 3f
+Cwgq gq vss 3f
+Cwoi outi vss 8f
+Cwoq outq vss 8f
+.ends
