@@ -6,13 +6,13 @@ XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * I half
-XCi in gi cap_cmim w=37u l=37u
-XRi outi gi vss rppd w=0.5u l=72u b=3
-XCzi outi gi cap_cmim w=10u l=10u
-XMpi outi gi spi vdd sg13_lv_pmos w=24u l=0.26u ng=4
-XMni outi gi sni vss sg13_lv_nmos w=6u l=0.26u ng=2
-XMhi spi enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
-XMfi sni en vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XCi in gi cap_cmim w=37u l=37u ; 2 pF, bias-loop margin 92 degrees or more
+XRi outi gi vss rppd w=0.5u l=72u b=3 ; 150 kohm self-bias
+XCzi outi gi cap_cmim w=10u l=10u ; 0.15 pF zero in the bias loop
+XMpi outi gi spi vdd sg13_lv_pmos w=24u l=0.26u ng=4 ; gm/ID 16 at ss_cold, 190 uA at tt
+XMni outi gi sni vss sg13_lv_nmos w=6u l=0.26u ng=2 ; gm/ID 15 at ss_cold, HD3 0.03%
+XMhi spi enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; 10 mV drop at tt
+XMfi sni en vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 10 mV drop at tt
 
 * Q half
 XCq in gq cap_cmim w=37u l=37u

@@ -37,11 +37,12 @@ Xant2 xa2 xo2 ant2 0 en vdd 0 refnet
 Ia1 0 xa1 dc 0 ac 1
 Ia2 0 ant2 dc 0 ac 1
 
-* DC paths only
-Rdc1 xa1 0 1g
-Rdc2 xa2 0 1g
-Rdc3 ant1 0 1g
-Rdc4 ant2 0 1g
+* DC returns, as the transformer and antenna give them. A 1 Gohm return lets gate leakage
+* float the switch channels to 0.45 V and more than doubles the S_ANT loss.
+Ldc1 xa1 0 1
+Ldc2 xa2 0 1
+Ldc3 ant1 0 1
+Ldc4 ant2 0 1
 
 .control
 ac lin 1 {FREQ_HZ} {FREQ_HZ}
