@@ -14,10 +14,14 @@ def main():
     print(f"iq_phase_deg = {iq_phase:.4g}")
 
     result = detection.run_detection(context, code=code)
-    logic_uw = detection.logic_power_uw(context)
     detection.report(result, context["folder"])
-    print(f"logic_power_uw = {logic_uw:.4g}")
-    print(f"power_mw = {result['analog_power_mw'] + logic_uw / 1000:.4g}")
+
+    # The logic's share comes from its synthesised netlist, because d_cosim draws no current.
+    # The power row binds at tt alone, so the logic runs only there.
+    if context["corner"] == "tt":
+        logic_uw = detection.logic_power_uw(context)
+        print(f"logic_power_uw = {logic_uw:.4g}")
+        print(f"power_mw = {result['analog_power_mw'] + logic_uw / 1000:.4g}")
     return 0
 
 

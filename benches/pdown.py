@@ -6,12 +6,13 @@ from decal import spice, testbench
 
 LOGIC_NETLIST = spice.ROOT / "build" / "logic" / "decal_search.spice"
 
-# time plan: calibrate with CLK held, drop EN, measure with CLK held, then with CLK running
+# Time plan: calibrate with CLK held (DONE is due 1.34 us after EN), drop EN, measure with
+# CLK held, then with CLK running. The PA runs from the moment EN falls.
 EN_RISE = 40e-9
-EN_FALL = 1.55e-6
-HELD = (1.70e-6, 1.85e-6)
-CLOCK_START = 1.85e-6
-RUNNING = (2.00e-6, 2.15e-6)
+EN_FALL = 1.45e-6
+HELD = (1.50e-6, 1.55e-6)
+CLOCK_START = 1.55e-6
+RUNNING = (1.58e-6, 1.63e-6)
 STOP = RUNNING[1]
 
 
@@ -23,7 +24,6 @@ def deck(context):
     return f"""DECAL power-down current after detection
 {testbench.includes(context, [LOGIC_NETLIST])}
 .option num_threads=1
-.options method=gear reltol=1e-4
 
 {testbench.supplies_and_clock(vdd, clock_from=CLOCK_START)}
 
@@ -48,7 +48,7 @@ Rant ant 0 283.33
 
 .control
 save i(vdd) v(done) v(en_dtc) v(en_rx)
-tran 20p {STOP:.6e} 0 200p
+tran 20p {STOP:.6e} 0 1n
 meas tran held_a avg i(vdd) from={HELD[0]:.6e} to={HELD[1]:.6e}
 meas tran run_a avg i(vdd) from={RUNNING[0]:.6e} to={RUNNING[1]:.6e}
 meas tran done_before max v(done) from={EN_FALL - 50e-9:.6e} to={EN_FALL:.6e}

@@ -95,3 +95,24 @@ def test_no_steps_fails():
     time, value = exponential(6.5e-9)
     with pytest.raises(settle.SettleError):
         settle.worst_settling(time, value, [], band=0.01)
+
+
+def test_period_average_removes_the_ripple():
+    period = 1 / 2.4e9
+    time = np.linspace(0, 40e-9, 40001)
+    ripple = 0.005 * np.sin(2 * np.pi * time / period)
+    step = np.where(time > 10e-9, 0.1 * (1 - np.exp(-(time - 10e-9) / 2e-9)), 0.0)
+    grid, average = settle.period_average(time, step + ripple, period)
+    # away from the kink at the step, the average follows the step without the ripple
+    smooth = grid > 11e-9
+    assert np.max(np.abs(average - np.interp(grid, time, step))[smooth]) < 2e-4
+    # the raw waveform never stays in a 1 mV band, its period average does
+    with pytest.raises(settle.SettleError):
+        settle.settling_time(time, step + ripple, 10e-9, 40e-9, 1e-3)
+    settled = settle.settling_time(grid, average, 10e-9, 39e-9, 1e-3)
+    assert abs(settled - 2e-9 * np.log(100)) < 0.3e-9
+
+
+def test_period_average_of_a_short_waveform_fails():
+    with pytest.raises(settle.SettleError):
+        settle.period_average([0, 1e-10, 2e-10], [0, 1, 0], 1 / 2.4e9)

@@ -27,7 +27,7 @@ def true_gammas():
     return {_state(load): loads.true_gamma(load) for load in loads.bench_loads()}
 
 
-def run_detection(context, code=None, logic=False, start=300e-9, en_rise=40e-9, name="detect"):
+def run_detection(context, code=None, logic=False, start=500e-9, en_rise=40e-9, name="detect"):
     """Run the detection states and measure them. START is when the zero state begins."""
     plan = testbench.Plan(start=start)
     probes = ["v(done)", "v(dec)"] + [f"v(code{bit})" for bit in range(8)] if logic else []
@@ -57,17 +57,17 @@ def measure(waves, plan, vdd):
     names = list(detected)
     phase, magnitude = readout.worst_errors([detected[n] for n in names], [truth[n] for n in names])
 
-    # settling of I and Q after every step, against 1% of the CAL reference
+    # Settling of I and Q after every step, to 1% of the CAL reference, judged on the
+    # one-period average because the readout averages the LO ripple away.
     band = SETTLE_BAND * abs(phasors["cal"] - phasors["zero"])
-    i_wave = waves["vip"] - waves["vin"]
-    q_wave = waves["vqp"] - waves["vqn"]
     tail = testbench.WINDOW / plan.segment
     settle_times = []
-    for index in range(1, len(plan.states)):
-        for wave in (i_wave, q_wave):
+    for wave in (waves["vip"] - waves["vin"], waves["vqp"] - waves["vqn"]):
+        grid, average = settle.period_average(time, wave, testbench.T_LO)
+        for index in range(1, len(plan.states)):
             try:
                 settle_times.append(settle.settling_time(
-                    time, wave, plan.begin(index), plan.end(index), band, tail=tail))
+                    grid, average, plan.begin(index), min(plan.end(index), grid[-1]), band, tail=tail))
             except settle.SettleError as error:
                 # A state that never settles is reported at its full length, which fails the row.
                 print(f"{plan.states[index]}: {error}", file=sys.stderr)

@@ -69,3 +69,22 @@ def worst_settling(time, value, steps, band, tail=0.2):
     times = [settling_time(time, value, start, stop, band, tail) for start, stop in steps]
     index = int(np.argmax(times))
     return times[index], index
+
+
+def period_average(time, value, period, step=None):
+    """VALUE averaged over a sliding window of one PERIOD, on a uniform grid.
+
+    The TIA outputs carry a ripple at the LO frequency that the readout averages away, so
+    settling is judged on this average. Returns the grid (window centres) and the average.
+    """
+    time, value = _checked(time, value)
+    if not period > 0 or time[-1] - time[0] < 2 * period:
+        raise SettleError("the waveform is shorter than two periods")
+    step = period / 64 if step is None else step
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, value)
+    width = int(round(period / step))
+    cumulative = np.concatenate(([0.0], np.cumsum(samples)))
+    average = (cumulative[width:] - cumulative[:-width]) / width
+    centres = grid[:average.size] + (width - 1) * step / 2
+    return centres, average

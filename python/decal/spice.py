@@ -77,13 +77,14 @@ def run(deck, folder, name="run", timeout=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), HOME=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {timeout} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                  stdout=log_file, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{path} ran past {timeout} s") from None
+    log = log_path.read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if line.lower().startswith("error") or "failed!" in line
            or "simulation interrupted" in line.lower() or "timestep too small" in line]

@@ -136,7 +136,7 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     detection states of PLAN must start after DONE.
     """
     vdd = context["vdd"]
-    lines = [title, includes(context), ".option num_threads=1", ".options method=gear reltol=1e-4", ""]
+    lines = [title, includes(context), ".option num_threads=1", ""]
     lines.append(supplies_and_clock(vdd))
 
     if logic_vvp is None:

@@ -1,0 +1,141 @@
+Design review of the plan
+=========================
+
+The plan was reviewed twice before design work, by reviewers who had only the specification and
+the plan, and who worked concrete cases through it by hand. The table below is our record of what
+they found, what we changed, and the test or run that now covers each case. Where a part is not
+built yet, the case says so and stands in ``signoff/pending``.
+
+Status words: *fixed* (the design changed and a test or run covers it), *handled* (the plan
+already had the fix and a test or run covers it), *not built yet* (the part does not exist, and
+the rule is written into its pending entry), *open* (the fix is not done or does not hold yet).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-1
+     - Q lags I, so V = I + jQ reads a 45 degree load as 315 degrees at every corner.
+     - serious
+     - The readout forms V = I - jQ, stated in the readout and the datasheet.
+     - ``tests/test_readout.py`` drives the readout from sampled waveforms (a sine through square
+       LOs with Q lagging T/4) and gets 45 degrees for 45. The detect and function benches check
+       all four phases. Fixed.
+   * - DR-2
+     - The off S_ANT's capacitance turns the CAL reference at XA to about 0.51 at -24 degrees,
+       which a readout that multiplies by 0.5 turns into a 25 degree error.
+     - serious
+     - S_ANT is sized for 0.22 dB of loss at tt. The readout uses the complex Gamma_cal at XA and
+       de-embeds S_ANT's two-port, both from the refnet AC bench at tt.
+     - ``python -m decal.refnet_ac`` at the five corners gives |Gamma_cal| from 0.457 to 0.517 at
+       -16.7 to -17.4 degrees, and S_ANT from 0.21 to 0.25 dB. ``tests/test_readout.py`` runs the
+       readout at capacitance scales 0.92 and 1.08. The detect bench runs at every corner in CI.
+       Fixed.
+   * - DR-3
+     - Refnet switches sit on a node at 0 V DC, so the open ones conduct and the closed S_ANT
+       pinches off on the RF crests.
+     - serious
+     - Every refnet gate and body is fed through rppd, every switch is a stack of two devices,
+       and detection runs at -6 dBm.
+     - ``python -m decal.blocks refnet_large`` at ss_cold and ff_hot, in the CAL, antenna and off
+       states at 0 dBm and |Gamma| 0.7: fundamental admittance at XA within 0.41% of the AC value
+       (limit 1%). Fixed.
+   * - DR-4
+     - The mixer channels sit at the TIA trip point, so a gate at VDD has no overdrive at
+       ss_cold and the mixer rectifies.
+     - serious
+     - The LO is AC coupled onto the gates, which are biased from a replica at the TIA trip point
+       plus Vthn, never above VDD.
+     - ``python -m decal.blocks mixer_conduction`` at ss_cold, tt and ff_cold: each switch
+       conducts 49.3 to 50.4% of the period, 16 to 21 mV of 2.4 GHz at the gm output, peak
+       gate-source voltage 1.03 V at ff_cold. Detect at ss_cold runs in CI. Fixed.
+   * - DR-5
+     - Self-biased inverters are near weak inversion at ss_cold, so gm falls and the third
+       harmonic grows.
+     - serious
+     - gm and TIAs sized at ss_cold from gm/ID tables built at that corner, detection at -6 dBm.
+     - ``python -m decal.blocks gm_harmonic`` at ss_cold: 0.032% third harmonic at the |Gamma| 0.7
+       swing (limit 1%). The stab and startup benches meet their rows at all five corners. Fixed.
+   * - DR-6
+     - Power-down current misses the ungated logic clock and counts the bench clock buffer.
+     - serious
+     - CLK_SYS is gated by the kit's clock-gating cell, the pdown bench runs the synthesised
+       logic on the kit's standard-cell SPICE, and bench drivers have their own supply.
+     - The pdown bench at ff_hot measures with CLK held and then running, and prints the
+       difference. Handled.
+   * - DR-7
+     - With 7 bits the DTC step at the slow corners is over 2 degrees, and top codes pass 180
+       degrees, where the XOR sense inverts.
+     - serious
+     - 8 bits, at most 1.3 degrees per step at the slow corners, the MSB trial code below 180
+       degrees, phase unwrapped along the sweep.
+     - The dtc bench at five corners; ``tests/test_iqphase.py`` has a phase that crosses 180
+       degrees. The model's mismatch study at the slow corners is not built yet.
+   * - DR-8
+     - One RC pole in the phase detector leaves 1.2 degrees 94 ns after a half-range code jump,
+       which can flip a decision near 90 degrees.
+     - moderate
+     - Two RC poles of a few ns, and iqcal entering each code from the one the search tests
+       before it, with one half-range jump, on the logic's schedule.
+     - The iqcal bench at every corner. The model's pd dynamics are not built yet.
+   * - DR-9
+     - The magnitude budget summed to about 0.16, over the 0.1 row.
+     - moderate
+     - 8-bit DTC, TIA tau at most 6.5 ns, and a per-corner vector budget from a phasor model.
+     - ``python -m decal.phasor`` prints the per-corner vector budget. Its worst case is 10.4
+       degrees and 0.084, at ff_hot, with estimated S_ANT and TIA values. Fixed.
+   * - DR-10
+     - The first plan's CI targets added up to about 310 CPU minutes.
+     - moderate
+     - One binary-weighted switch per bit, eight-code characterisation in the model bench,
+       faults on short benches, a 300 CPU-minute budget.
+     - CI prints each bench's CPU time. See the results in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R2-1
+     - With CLK_SYS gated from EN alone, a falling EN stops the logic in its done state with the
+       blocks on (about 4 mW), and a later EN never restarts the search.
+     - serious
+     - The enables, STROBE and DONE are gated with the raw EN, and the clock gate stays open
+       until the logic is back in idle.
+     - The Icarus test of the search drops EN from DONE and in mid-search, checks that the
+       enables fall within 1 ns and that the next EN calibrates again. The pdown bench enters off
+       from detection. Fixed.
+   * - R2-2
+     - The plan's mixer gate bias (trip point plus Vthn plus 0.35 V) is above VDD at ss_cold.
+     - serious
+     - The gates are biased at the trip point plus Vthn, below VDD, and the coupled LO swing
+       gives the overdrive.
+     - Covered by the mixer conduction run of DR-4. Fixed.
+   * - R2-3
+     - The model agreement row can pass with the model 10 degrees off, because the transistor
+       run centres its five codes on the model's own code.
+     - moderate
+     - The transistor run of the model bench centres on the transistors' own code nearest 90
+       degrees and fails unless the decisions change exactly once.
+     - Not built yet; the rule is in the pending entry of model_agreement.
+   * - R2-4
+     - The detection power row leaves out the logic's supply current, because d_cosim draws none.
+     - moderate
+     - The detect bench runs the synthesised logic on the kit's standard-cell SPICE in the DONE
+       state with CLK_SYS running, and adds its power.
+     - The detect bench prints logic_power_uw and includes it in power_mw. Fixed.
