@@ -6,13 +6,16 @@ from decal import spice, testbench
 
 LOGIC_NETLIST = spice.ROOT / "build" / "logic" / "decal_search.spice"
 
-# Time plan: calibrate with CLK held (DONE is due 1.34 us after EN), drop EN, measure with
-# CLK held, then with CLK running. The PA runs from the moment EN falls.
+# Time plan: calibrate with CLK held (DONE is due 1.34 us after EN), drop EN, let the
+# blocks discharge for 200 ns, measure with CLK held, then with CLK running. The PA runs from
+# the moment EN falls. A second held window before the first shows whether the current has
+# settled.
 EN_RISE = 40e-9
 EN_FALL = 1.45e-6
-HELD = (1.50e-6, 1.55e-6)
-CLOCK_START = 1.55e-6
-RUNNING = (1.58e-6, 1.63e-6)
+EARLY = (1.60e-6, 1.65e-6)
+HELD = (1.65e-6, 1.70e-6)
+CLOCK_START = 1.70e-6
+RUNNING = (1.75e-6, 1.80e-6)
 STOP = RUNNING[1]
 
 
@@ -49,11 +52,12 @@ Rant ant 0 283.33
 .control
 save i(vdd) v(done) v(en_dtc) v(en_rx)
 tran 20p {STOP:.6e} 0 1n
+meas tran early_a avg i(vdd) from={EARLY[0]:.6e} to={EARLY[1]:.6e}
 meas tran held_a avg i(vdd) from={HELD[0]:.6e} to={HELD[1]:.6e}
 meas tran run_a avg i(vdd) from={RUNNING[0]:.6e} to={RUNNING[1]:.6e}
 meas tran done_before max v(done) from={EN_FALL - 50e-9:.6e} to={EN_FALL:.6e}
 meas tran enable_after max v(en_dtc) from={HELD[0]:.6e} to={STOP:.6e}
-print held_a run_a done_before enable_after
+print early_a held_a run_a done_before enable_after
 rusage all
 .endc
 .end
@@ -63,6 +67,7 @@ rusage all
 def main():
     context = spice.signoff_context()
     log = spice.run(deck(context), context["folder"], "pdown")
+    early = -spice.printed(log, "early_a") * 1e6
     held = -spice.printed(log, "held_a") * 1e6
     running = -spice.printed(log, "run_a") * 1e6
     done_before = spice.printed(log, "done_before")
@@ -76,6 +81,7 @@ def main():
         raise spice.SimulationError(f"en_dtc stayed at {enable_after:.3f} V after EN fell")
 
     print(f"held_ua = {held:.4g}")
+    print(f"held_drift_ua = {abs(held - early):.4g}")
     print(f"running_ua = {running:.4g}")
     print(f"clock_delta_ua = {abs(running - held):.4g}")
     print(f"current_ua = {max(held, running):.4g}")

@@ -68,3 +68,52 @@ Start of the detection states
    The gm and TIA bias nodes drift for about 300 ns after enable at tt (the gm bias loop has a
    150 kohm, 2 pF time constant), which moved the zero capture. The detection states now begin
    500 ns after enable, above the worst start-up figure (424 ns at ss_cold).
+
+DTC
+---
+
+The DTC has to cover a quarter period (104 ps) at ff_cold and still pass the 2.4 GHz clock at
+the slow corners, where the same bank adds two to three times as much delay. Three attempts are
+recorded here. None passes the dtc rows at the slow corners yet, and the rows stand in
+``signoff/pending`` with the figures below. Figures come from static-code probe runs (a scratch
+deck per code, 55 fF on each LO line) or from ``signoff sim signoff/decal.toml dtc --corner C
+--samples 0``, as named.
+
+Attempt 1: eight loaded stages, each with a restoring inverter
+   Driver 1.45/2.9 um, unit caps of 2.13 fF with a half and a quarter unit for the two LSBs, bits
+   6 and 7 spread over two and four stages. At ff_cold (dtc bench) the range margin was 18.1
+   degrees and the largest step 2.67 degrees. At tt the Q path stopped toggling from code 243,
+   and at ss_hot the LO outputs were runts of 0.54 V. A loaded stage plus its restoring inverter
+   is non-inverting, so every loaded node had the same edge polarity and the rise and fall
+   asymmetry added up along the chain. The transmission-gate split also had a dead zone near
+   mid-rail at 1.08 V.
+
+Attempt 2: sixteen loaded stages of alternating polarity
+   Neighbouring nodes carried equal slices, so the asymmetry cancelled pair by pair, and a
+   one-inverter against two-inverter split replaced the transmission gate. At tt (dtc bench) the
+   range margin was 90 degrees, but the largest step was 3.82 degrees (at code 127 to 128) and
+   the power 3.72 mW with 133 devices. At ss_hot the chain died above code 192. Eight stages of
+   the same kind swallowed pulses at ss_hot from code 128: the range there is 2.7 to 2.9 times
+   ff_cold's, so each node adds about 44 ps with a time constant of 60 to 90 ps, which never
+   settles within the 208 ps half period.
+
+Attempt 3: RC stages with a series rppd
+   Each inverter drives its loaded node through about 1 kohm of rppd, so that a resistor rather
+   than the transistor sets part of the delay. At tt and ff_cold this works: with six stages,
+   code 255 gives 155 degrees at tt and 119 at ff_cold, with 49 to 50% duty at the LO outputs.
+   At the slow corners the 2 um driver (0.75 kohm at ff_cold, 1.8 kohm at ss_hot from the delay
+   tables) still outweighs the poly, so rise and fall differ and a 17 fF slice shifts the duty by
+   20% in two stages. The chain died from code 64 at ss_cold and ss_hot. Variants tried: eight
+   and twelve stages with smaller drivers (the corner spread grew, ss_hot still failed at code
+   128); a light receiver ahead of a strong driver (two inversions a stage, so the polarity no
+   longer alternated and the duty drifted 2% a stage at tt); three inversions a stage with a
+   2.6 kohm rppd (duty held at 50 to 51% at tt and ff_cold, but the corner spread was still 2.1,
+   ss_hot failed at code 128, and the DTC drew 4.4 mW). The relation that binds is that each
+   node's time constant at ss_hot is at least the slow-corner range divided by the number of
+   loaded nodes, so that meeting the slow corners needs ten or more loaded nodes, or a delay that
+   is far less sensitive to the corner than an inverter's.
+
+   The first cut keeps six RC stages (the cheapest that works at tt and ff_cold). Its dtc bench
+   at tt first showed steps of up to 9.1 degrees at the transitions of bits 4 and 6, because the
+   bits sat on different nodes and a heavily loaded node adds less delay per farad than a light
+   one. Bits 7 to 5 are now spread over all six nodes.

@@ -31,9 +31,12 @@ def run_detection(context, code=None, logic=False, start=500e-9, en_rise=40e-9, 
     """Run the detection states and measure them. START is when the zero state begins."""
     plan = testbench.Plan(start=start)
     probes = ["v(done)", "v(dec)"] + [f"v(code{bit})" for bit in range(8)] if logic else []
+    # With a preset code the LO starts 100 ns before the zero state: the bias nodes settle
+    # without it at a fraction of the run time, and the mixer and TIAs follow within 40 ns.
+    clock_from = 0.0 if logic else start - 100e-9
     deck, saved = testbench.detection_deck(
         context, plan, bench_loads(), f"DECAL detection ({name})", code=code,
-        logic_vvp=LOGIC_VVP if logic else None, en_rise=en_rise, probes=probes)
+        logic_vvp=LOGIC_VVP if logic else None, en_rise=en_rise, probes=probes, clock_from=clock_from)
     if logic and not LOGIC_VVP.is_file():
         raise spice.SimulationError(f"{LOGIC_VVP} is missing (make logic)")
     spice.run(deck, context["folder"], name)
@@ -128,7 +131,7 @@ Xlogic clk_sys rst_n en dec code7 code6 code5 code4 code3 code2 code1 code0
 + strobe en_dtc en_pd en_comp en_rx done vdd 0 decal_search
 .control
 save i(vdd) v(done)
-tran 50p {stop:.6e}
+tran 1n {stop:.6e}
 meas tran logic_a avg i(vdd) from={done_by:.6e} to={stop:.6e}
 meas tran done_v min v(done) from={done_by:.6e} to={stop:.6e}
 print logic_a done_v

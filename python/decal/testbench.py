@@ -77,8 +77,8 @@ def supplies_and_clock(vdd, clock_from=0.0):
 
 
 def driven(node, source_text):
-    """A bench control signal through a kit buffer on the driver supply."""
-    return f"V{node} {node}_src 0 {source_text}\nX{node}_buf {node} {node}_src vdrv 0 sg13g2_buf_1"
+    """A bench control signal behind 200 ohm, so the cells see a real source and real edges."""
+    return f"V{node} {node}_src 0 {source_text}\nR{node}_src {node}_src {node} 200"
 
 
 def load_lines(node, suffix, resistance, inductance=None, capacitance=None):
@@ -128,7 +128,8 @@ def cal_control(plan):
     return points
 
 
-def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_rise=40e-9, probes=()):
+def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_rise=40e-9, probes=(),
+                   clock_from=0.0):
     """The whole analog top in detection, with the code either preset or set by the search logic.
 
     With a preset CODE the bench drives the code bits and enables through kit buffers on vdrv.
@@ -137,7 +138,7 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     """
     vdd = context["vdd"]
     lines = [title, includes(context), ".option num_threads=1", ""]
-    lines.append(supplies_and_clock(vdd))
+    lines.append(supplies_and_clock(vdd, clock_from))
 
     if logic_vvp is None:
         for bit in range(8):
@@ -167,7 +168,7 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     lines += [
         ".control",
         "save " + " ".join(saved),
-        f"tran 10p {plan.stop:.6e} 0 20p",
+        f"tran 10p {plan.stop:.6e} 0 25p",
         "wrdata detect.txt " + " ".join(saved),
         "rusage all",
         ".endc",

@@ -1,0 +1,49 @@
+DTC code sweep: Q-to-I phase at all 256 codes in one transient
+.option num_threads=1
+.options method=gear reltol=1e-3
+
+* supplies, bench drivers on their own rail
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+Ven en 0 {vdd}
+
+* 2.4 GHz clock through a kit buffer
+.param period=416.667p tcode={3*period} tstart=5n edge=50p
+Vck ck0 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+Xck clk ck0 vdrv 0 sg13g2_buf_4
+
+* code bits count up one code per tcode
+Vc0 c0 0 pulse(0 {vdd} {tstart+1*tcode} {edge} {edge} {1*tcode-edge} {2*tcode})
+Vc1 c1 0 pulse(0 {vdd} {tstart+2*tcode} {edge} {edge} {2*tcode-edge} {4*tcode})
+Vc2 c2 0 pulse(0 {vdd} {tstart+4*tcode} {edge} {edge} {4*tcode-edge} {8*tcode})
+Vc3 c3 0 pulse(0 {vdd} {tstart+8*tcode} {edge} {edge} {8*tcode-edge} {16*tcode})
+Vc4 c4 0 pulse(0 {vdd} {tstart+16*tcode} {edge} {edge} {16*tcode-edge} {32*tcode})
+Vc5 c5 0 pulse(0 {vdd} {tstart+32*tcode} {edge} {edge} {32*tcode-edge} {64*tcode})
+Vc6 c6 0 pulse(0 {vdd} {tstart+64*tcode} {edge} {edge} {64*tcode-edge} {128*tcode})
+Vc7 c7 0 pulse(0 {vdd} {tstart+128*tcode} {edge} {edge} {128*tcode-edge} {256*tcode})
+
+Xdtc clk en c0 c1 c2 c3 c4 c5 c6 c7 loi loib loq loqb vdd 0 dtc
+
+* LO load on each line: mixer input 35 fF, wire 10 fF, phase detector gates 8 fF
+* The phase detector is lumped as its gate capacitance, because its 36 devices would double the run time.
+Cli loi 0 53f
+Clib loib 0 53f
+Clq loq 0 53f
+Clqb loqb 0 53f
+
+.save v(vdd) v(loi) v(loq) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) i(vdd)
+.tran 2p {tstart+256*tcode+10p} 0 5p
+
+.control
+run
+meas tran idd avg i(vdd) from=5n
+if idd ge 0
+  echo "error: supply current not measured"
+else
+  let power = -1e3*idd*v(vdd)[0]
+  echo dtc_power_mw = $&power
+end
+linearize v(loi) v(loq) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
+wrdata dtc_sweep.txt v(loi) v(loq) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
+.endc
+.end

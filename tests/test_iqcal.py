@@ -1,0 +1,108 @@
+import pytest
+
+from decal.iqcal import (flips, ordered_decisions, plan, previous_trial, pwl, schedule_of, search,
+                         settled_code)
+
+
+def test_previous_trial():
+    assert previous_trial(128) is None
+    assert previous_trial(64) == 128
+    assert previous_trial(192) == 128
+    assert previous_trial(96) == 64
+    assert previous_trial(160) == 192
+    assert previous_trial(161) == 162
+    assert previous_trial(163) == 162
+    assert previous_trial(1) == 2
+
+
+def test_previous_trial_is_what_the_search_tests_before():
+    for target in (5, 77, 100, 128, 200, 255):
+        _, trials = search(lambda code: code <= target)
+        for before, after in zip(trials, trials[1:]):
+            assert previous_trial(after) == before
+
+
+def test_previous_trial_rejects_codes_never_tried():
+    for code in (0, 256, -3):
+        with pytest.raises(ValueError):
+            previous_trial(code)
+
+
+def test_search_finds_last_code_below_90():
+    assert search(lambda code: code <= 150)[0] == 150
+    assert search(lambda code: False)[0] == 0
+    assert search(lambda code: True)[0] == 255
+
+
+def test_settled_code_from_decisions():
+    assert settled_code({98: 1, 99: 1, 100: 1, 101: 0, 102: 0}) == 100
+    assert settled_code({98: 1, 99: 0, 100: 0, 101: 0, 102: 0}) == 98
+    assert settled_code({98: 1, 99: 1, 100: 1, 101: 1, 102: 1}) == 102
+    assert settled_code({98: 0, 99: 0, 100: 0, 101: 0, 102: 0}) == 97
+
+
+def test_settled_code_follows_the_search_not_the_majority():
+    # a stray 1 above a 0 is still found when the search tests it on the way down
+    assert settled_code({98: 1, 99: 0, 100: 1, 101: 0, 102: 0}) == 100
+    assert settled_code({98: 1, 99: 1, 100: 0, 101: 1, 102: 0}) == 99
+
+
+def test_settled_code_rejects_bad_input():
+    with pytest.raises(ValueError):
+        settled_code({})
+    with pytest.raises(ValueError):
+        settled_code({98: 1, 100: 0})
+    with pytest.raises(ValueError):
+        settled_code({98: 1, 99: 0.5})
+
+
+def test_flips():
+    assert flips([1, 1, 1, 0, 0]) == 1
+    assert flips([0, 0, 1, 1, 1]) == 1
+    assert flips([1, 0, 1, 0, 0]) == 3
+    assert flips([1, 1, 1, 1, 1]) == 0
+    with pytest.raises(ValueError):
+        flips([1])
+
+
+def test_jump_decision_sits_on_both_sides_of_its_twin():
+    results = [{"code": 99, "kind": "search", "dec": 1}, {"code": 100, "kind": "jump", "dec": 1},
+               {"code": 101, "kind": "search", "dec": 0}, {"code": 100, "kind": "search", "dec": 1}]
+    assert ordered_decisions(results) == [1, 1, 1, 1, 0]
+    assert flips(ordered_decisions(results)) == 1
+
+
+def test_jump_without_twin_fails():
+    results = [{"code": 99, "kind": "search", "dec": 1}, {"code": 103, "kind": "jump", "dec": 1}]
+    with pytest.raises(ValueError):
+        ordered_decisions(results)
+
+
+def test_plan_enters_each_code_from_its_previous_trial():
+    slots = plan(100)
+    assert [code for _, code, _ in slots] == [98, 99, 100, 101, 102, 100]
+    assert [entering for entering, _, _ in slots] == [100, 98, 104, 102, 100, 228]
+    assert plan(200)[-1] == (72, 200, "jump")
+
+
+def test_schedule_follows_the_search_timing():
+    steps, reads, stop = schedule_of([(100, 98, "search"), (228, 100, "jump")])
+    assert steps[:4] == [(0.0, 100, 0), (pytest.approx(10e-9), 100, 1),
+                         (pytest.approx(30e-9), 98, 0), (pytest.approx(123.75e-9), 98, 1)]
+    assert reads[0] == pytest.approx(155e-9)
+    assert steps[4] == (pytest.approx(155e-9), 228, 0)
+    assert reads[1] == pytest.approx(310e-9)
+    assert stop == pytest.approx(310e-9)
+
+
+def test_jump_unlike_its_twin_adds_two_flips():
+    # the twin at the edge of the flip, in both orders of the disagreement
+    base = [{"code": 99, "kind": "search", "dec": 1}, {"code": 101, "kind": "search", "dec": 0}]
+    for twin, jump in ((1, 0), (0, 1)):
+        results = base + [{"code": 100, "kind": "search", "dec": twin},
+                          {"code": 100, "kind": "jump", "dec": jump}]
+        assert flips(ordered_decisions(results)) == 3
+
+
+def test_pwl_ramps_only_at_changes():
+    assert pwl([(0.0, 0), (1e-9, 0), (2e-9, 1)], 1.2) == "0 0.0 2.00000e-09 0.0 2.10000e-09 1.2"
