@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all install logic sim test pytest rtl-test signoff tables blocks cputime clean
+.PHONY: all install logic sim test pytest rtl-test signoff tables blocks budget function-corners cputime clean
 
 all: sim
 
@@ -77,10 +77,30 @@ cputime: install
 
 test: pytest rtl-test signoff cputime
 
-# sizing tables, committed beside their generators
+# sizing tables and the DTC netlist, committed beside their generators
 tables: install
 	$(PY) -m decal.gmid
 	$(PY) -m decal.delay
+	$(PY) -m decal.dtc_netlist
+
+# block benches without a row, at the corners their design-review tests name
+BLOCK_RUNS := refnet_large:ss_cold refnet_large:ff_hot mixer_conduction:ss_cold mixer_conduction:tt \
+	mixer_conduction:ff_cold gm_harmonic:ss_cold pd_settle:tt pd_settle:ss_cold pd_settle:ff_hot \
+	comp_decide:tt comp_decide:ss_cold
+
+blocks: install
+	@for run in $(BLOCK_RUNS); do \
+	  echo "== $${run%%:*} at $${run##*:}"; \
+	  $(PY) -m decal.blocks $${run%%:*} --corner $${run##*:}; \
+	done
+
+# the whole circuit at the corners that CI leaves out
+function-corners: install logic
+	FUNCTION_CORNERS=all signoff sim signoff/decal.toml function --corner ss_cold,ss_hot,ff_cold,ff_hot
+
+# the phasor budget of the detected error, per corner
+budget: install
+	$(PY) -m decal.phasor
 
 clean:
 	rm -rf build/signoff build/logic

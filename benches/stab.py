@@ -110,6 +110,7 @@ foreach loop t g
 end
 let phase_margin_deg = worst
 echo "phase_margin_deg = $&phase_margin_deg"
+rusage all
 .endc
 .end
 """

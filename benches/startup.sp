@@ -62,5 +62,6 @@ foreach rail 0 1
 end
 let settle_ns = worst*1e9
 echo "settle_ns = $&settle_ns"
+rusage all
 .endc
 .end

@@ -117,3 +117,49 @@ Attempt 3: RC stages with a series rppd
    at tt first showed steps of up to 9.1 degrees at the transitions of bits 4 and 6, because the
    bits sat on different nodes and a heavily loaded node adds less delay per farad than a light
    one. Bits 7 to 5 are now spread over all six nodes.
+
+Phase detector and comparator
+-----------------------------
+
+Phase detector output swing
+   The first XOR/XNOR never reached full swing at 4.8 GHz with kit-buffer LO edges: at tt its
+   output swung 0.63 to 1.13 V around 0.95 V, which starved the comparator's PMOS input pair, and
+   its effective settling time constant was about 10 ns instead of 3 ns (``python -m decal.blocks
+   pd_settle``). Three-high stacks (with the enable header and footer) drove an output node with
+   eight drains. Each LO line now drives a local NAND2 with the enable, and the XOR and XNOR
+   gates take these sharp local lines in two-high stacks. The offset at 90 degrees is 0.12
+   degrees at tt, the ripple 0.008 degrees, and the residue 94 ns after a 90 degree jump 0.004
+   degrees.
+
+Comparator hysteresis
+   With the NOR SR latch directly on the StrongARM outputs, +1 mV after a -1 mV decision still
+   read 0 at tt: the latch loaded the two outputs unequally and favoured the previous decision.
+   Matched output inverters now sit between the StrongARM and a NAND SR latch, and both signs
+   decide correctly at tt and ss_cold (``python -m decal.blocks comp_decide``).
+
+Comparator speed
+   With a 4/0.5 um input pair the decision took 4.33 ns at ss_cold, close to the 5 ns budget. An
+   8/0.25 um pair of the same area (so the same threshold mismatch) decides in 3.13 ns.
+
+Bench cost
+----------
+
+Run time of the transistor benches
+   The whole top with the LO running cost 2.5 s of CPU per simulated nanosecond with gear and
+   reltol 1e-4, so the whole-circuit run would have taken over an hour at each corner. The
+   signoff runs now use gear with reltol 1e-3, three times faster, with IQ phases within 0.1 ps of
+   the tighter setting in a 20 ns comparison. Bench controls other than CLK come from sources
+   behind 200 ohm instead of kit buffers, and in the detect bench the LO starts 100 ns before
+   the zero capture, so the bias settles in few timepoints.
+
+Maximum time step
+   ngspice caps the step at the print step when no maximum is given, so ``tran 2p`` in the IQ
+   phase runs forced 500 points per nanosecond, and ``tran 50p`` in the logic power run forced
+   34,000 points on 1,200 standard-cell transistors (16 minutes). Every transient now names its
+   maximum step.
+
+Power-down measurement window
+   The first power-down run at ff_hot read 29.9 uA with CLK held 50 ns after EN fell and 4.4 uA
+   with CLK running 130 ns later: the held window still held the blocks' discharge. Both windows
+   now start at least 200 ns after EN falls, and a second held window shows whether the current
+   has settled.
