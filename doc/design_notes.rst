@@ -163,3 +163,16 @@ Power-down measurement window
    with CLK running 130 ns later: the held window still held the blocks' discharge. Both windows
    now start at least 200 ns after EN falls, and a second held window shows whether the current
    has settled.
+
+Half-range jump in the IQ calibration (open)
+   In the iqcal run at tt (``signoff sim signoff/decal.toml iqcal --corner tt --samples 0``) the
+   five preset codes decide 1, 1, 1, 0, 0 for codes 125 to 129, one flip between the settled
+   code 127 (89.05 degrees at the mixer gates) and 128. Code 127 entered from 255, the half-range
+   jump, decides 0 with vxn - vx at -1.4 mV, where the same code entered from 126 gives
+   +12.3 mV: the loop is still about 0.5 degrees from settled 94 ns after the jump, against the
+   0.1 degree the plan allows, so the row counts three flips. The phase detector itself settles
+   to 0.004 degrees in its block bench, so we suspect the DTC bank: when bit 7 turns off, its
+   plates float, and an off NMOS switch conducts whenever its plate swings below ground, until
+   the plate has pumped up. A weak pull-up on each plate, gated off with its switch, would hold
+   the off plates above ground. It is not built yet, because every DTC change reruns the
+   80-minute whole-circuit bench.

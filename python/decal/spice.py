@@ -65,7 +65,7 @@ def signoff_context():
     }
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run", timeout=4 * 3600):
     """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode there and return its log.
 
     The kit's OSDI models are loaded from a .spiceinit beside the deck, because a bare
