@@ -12,6 +12,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
+# Every run of a signoff check starts at once and the machine shares its cores among them, so
+# that the 80-minute whole-circuit run does not queue behind the rows that the limits list first.
+SIGNOFF_JOBS ?= 40
+
 .PHONY: all install logic sim test pytest rtl-test signoff tables blocks budget function-corners cputime clean
 
 all: sim
@@ -69,7 +73,7 @@ rtl-test: build/logic/decal_search_tb.vvp
 signoff: install logic
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=$$?; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=$$?; \
 	done; exit $$status
 
 cputime: install

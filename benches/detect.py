@@ -1,5 +1,6 @@
 """Detected Gamma at the settled code: zero, CAL and four loads at |Gamma| 0.5, on transistors."""
 
+import os
 import sys
 
 from decal import detection, iqcal, spice
@@ -17,8 +18,8 @@ def main():
     detection.report(result, context["folder"])
 
     # The logic's share comes from its synthesised netlist, because d_cosim draws no current.
-    # The power row binds at tt alone, so the logic runs only there.
-    if context["corner"] == "tt":
+    # The power row binds at nominal tt alone (no mismatch seed), so the logic runs only there.
+    if context["corner"] == "tt" and "SIGNOFF_SEED" not in os.environ:
         logic_uw = detection.logic_power_uw(context)
         print(f"logic_power_uw = {logic_uw:.4g}")
         print(f"power_mw = {result['analog_power_mw'] + logic_uw / 1000:.4g}")

@@ -176,3 +176,12 @@ Half-range jump in the IQ calibration (open)
    the plate has pumped up. A weak pull-up on each plate, gated off with its switch, would hold
    the off plates above ground. It is not built yet, because every DTC change reruns the
    80-minute whole-circuit bench.
+
+Order of the sign-off runs
+   signoff hands its runs to as many workers as there are cores, in the order of the locked
+   rows, so the 80-minute whole-circuit run came about thirtieth, behind the IQ calibration and
+   detection samples, and would have ended past the two hours that CI allows. ``make test`` now
+   runs ``signoff run -j 40``: every run starts at once, the machine shares its cores among them,
+   and the whole-circuit run no longer waits for a free worker. The bench time limits are set
+   for that sharing. The detect bench also runs the logic's power only at nominal tt, where its
+   row binds, and not in the mismatch samples.

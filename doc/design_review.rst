@@ -27,8 +27,8 @@ First review
      - serious
      - The readout forms V = I - jQ, stated in the readout and the datasheet.
      - ``tests/test_readout.py`` drives the readout from sampled waveforms (a sine through square
-       LOs with Q lagging T/4) and gets 45 degrees for 45. The detect and function benches check
-       all four phases. Fixed.
+       LOs with Q lagging T/4) and gets 45 degrees for 45. The detect bench at tt reads the four
+       loads within 1.7 degrees and 0.010. Fixed.
    * - DR-2
      - The off S_ANT's capacitance turns the CAL reference at XA to about 0.51 at -24 degrees,
        which a readout that multiplies by 0.5 turns into a 25 degree error.
@@ -69,8 +69,8 @@ First review
      - serious
      - CLK_SYS is gated by the kit's clock-gating cell, the pdown bench runs the synthesised
        logic on the kit's standard-cell SPICE, and bench drivers have their own supply.
-     - The pdown bench at ff_hot measures with CLK held and then running, and prints the
-       difference. Handled.
+     - The pdown bench at ff_hot enters off from detection and measures 3.96 uA with CLK held
+       and 3.91 uA with CLK running, 0.05 uA apart (limit 10 uA, agreement 1 uA). Fixed.
    * - DR-7
      - With 7 bits the DTC step at the slow corners is over 2 degrees, and top codes pass 180
        degrees, where the XOR sense inverts.
@@ -124,8 +124,9 @@ Second review
      - The enables, STROBE and DONE are gated with the raw EN, and the clock gate stays open
        until the logic is back in idle.
      - The Icarus test of the search drops EN from DONE and in mid-search, checks that the
-       enables fall within 1 ns and that the next EN calibrates again. The pdown bench enters off
-       from detection. Fixed.
+       enables fall within 1 ns and that the next EN calibrates again (41 checks pass). The pdown
+       bench enters off from detection, and its run checks that DONE was high before EN fell and
+       that en_dtc is low after. Fixed.
    * - R2-2
      - The plan's mixer gate bias (trip point plus Vthn plus 0.35 V) is above VDD at ss_cold.
      - serious
@@ -144,4 +145,5 @@ Second review
      - moderate
      - The detect bench runs the synthesised logic on the kit's standard-cell SPICE in the DONE
        state with CLK_SYS running, and adds its power.
-     - The detect bench prints logic_power_uw and includes it in power_mw. Fixed.
+     - The detect bench at tt runs the logic's netlist for 19 uW and adds it to the 3.78 mW of
+       the analog blocks. Fixed.
