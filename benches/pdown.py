@@ -7,15 +7,16 @@ from decal import spice, testbench
 LOGIC_NETLIST = spice.ROOT / "build" / "logic" / "decal_search.spice"
 
 # Time plan: calibrate with CLK held (DONE is due 1.34 us after EN), drop EN, let the
-# blocks discharge for 200 ns, measure with CLK held, then with CLK running. The PA runs from
-# the moment EN falls. A second held window before the first shows whether the current has
-# settled.
+# blocks discharge for 150 ns, measure with CLK held, then with CLK running. The PA starts
+# 20 ns before the first window, because its 2.4 GHz sets the run time. A second held window
+# before the first shows whether the current has settled.
 EN_RISE = 40e-9
 EN_FALL = 1.45e-6
-EARLY = (1.60e-6, 1.65e-6)
-HELD = (1.65e-6, 1.70e-6)
-CLOCK_START = 1.70e-6
-RUNNING = (1.75e-6, 1.80e-6)
+PA_START = 1.58e-6
+EARLY = (1.60e-6, 1.63e-6)
+HELD = (1.63e-6, 1.66e-6)
+CLOCK_START = 1.66e-6
+RUNNING = (1.69e-6, 1.72e-6)
 STOP = RUNNING[1]
 
 
@@ -43,9 +44,9 @@ Xlogic clk_sys rst_n en dec code7 code6 code5 code4 code3 code2 code1 code0
 Xdut clk strobe en_dtc en_pd en_comp en_rx cal code0 code1 code2 code3 code4 code5 code6 code7 dec
 + xa xt xo ant vip vin vqp vqn vdd 0 decal
 
-* PA at 0 dBm from the moment EN falls, antenna at |Gamma| 0.7
+* PA at 0 dBm in off mode, antenna at |Gamma| 0.7
 Xpa sp sn amp pa
-Vamp amp 0 pwl(0 0 {EN_FALL:.6e} 0 {EN_FALL + 1e-9:.6e} {testbench.PA_OFF_MODE})
+Vamp amp 0 pwl(0 0 {PA_START:.6e} 0 {PA_START + 1e-9:.6e} {testbench.PA_OFF_MODE})
 Xhybrid xa xt xo sp sn hybrid
 Rant ant 0 283.33
 

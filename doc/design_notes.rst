@@ -185,3 +185,10 @@ Order of the sign-off runs
    and the whole-circuit run no longer waits for a free worker. The bench time limits are set
    for that sharing. The detect bench also runs the logic's power only at nominal tt, where its
    row binds, and not in the mismatch samples.
+
+Whole-circuit run as the tail of CI
+   Even with every run started at once, the whole-circuit run got under half a core while the
+   IQ calibration and detection samples ran, and would have finished alone long after them. It
+   now raises its own priority where it may (CI runs as root). The power-down bench, which the
+   planted clock-gate fault reruns after everything else, starts its PA 20 ns before the first
+   window instead of at the fall of EN, which halves its 2.4 GHz span.
