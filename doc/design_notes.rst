@@ -192,3 +192,26 @@ Whole-circuit run as the tail of CI
    now raises its own priority where it may (CI runs as root). The power-down bench, which the
    planted clock-gate fault reruns after everything else, starts its PA 20 ns before the first
    window instead of at the fall of EN, which halves its 2.4 GHz span.
+
+DTC steps under mismatch (open)
+   In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to
+   3.42 degrees, each a backward step of the same size at the MSB transition (code 127 to 128),
+   against 2.02 degrees without mismatch. Bit 7's 30 units no longer match bits 0 to 6 once the
+   nodes' resistors, drivers and unit caps spread. The range margin holds at 47.8 to 57.0
+   degrees. A smaller MSB (29 units) would centre the nominal step but not remove the spread;
+   segmenting the upper bits into equal thermometer-coded slices would.
+
+Comparator decision against the mixer gates under mismatch (open)
+   In the CI run's eight mismatch samples at tt, the IQ phase error at the settled code is 0.19
+   to 1.17 degrees, but in three samples the comparator decides alike at all five codes around
+   the code nearest 90 degrees at the mixer gates, so iq_flip reads 0 there. The phase detector
+   and comparator then settle more than two codes (about 1.2 degrees) away from the gates' 90
+   degrees: the pd taps and the mixer gates see the LO through different loads, and their
+   mismatch adds to the comparator's offset. The window of five codes is the row's, so the
+   offset itself has to shrink (matched LO taps, a larger comparator input pair).
+
+Code search window at ff_cold (open)
+   The detect bench at ff_cold stopped in its code search with "window is shorter than one
+   period": the last LO period before each code step is cut from the simulator's own timepoints,
+   which are sparse at ff_cold, so the slice can fall just short of a whole period. The cut
+   should interpolate onto a whole period instead.

@@ -77,11 +77,12 @@ First review
      - serious
      - 8 bits, at most 1.3 degrees per step at the slow corners, the MSB trial code below 180
        degrees, phase unwrapped along the sweep.
-     - The dtc bench at five corners; ``tests/test_iqphase.py`` has a phase that crosses 180
-       degrees. At tt the largest step is 2.02 degrees and code 128 sits at 91 degrees; at
-       ff_cold the range margin is 24.9 degrees. At ss_cold and ss_hot the chain stops passing
-       the clock from code 64 after three recorded attempts (design notes, DTC). Open. The
-       model's mismatch study at the slow corners is not built yet.
+     - The dtc bench at tt with four mismatch samples, and at the other corners by
+       ``signoff sim``; ``tests/test_iqphase.py`` has a phase that crosses 180 degrees. At tt the
+       largest step is 2.02 degrees without mismatch and up to 3.42 with it; at ff_cold the range
+       margin is 24.9 degrees. At ss_cold and ss_hot the chain stops passing the clock from code
+       64 after three recorded attempts (design notes, DTC). Open. The model's mismatch study at
+       the slow corners is not built yet.
    * - DR-8
      - One RC pole in the phase detector leaves 1.2 degrees 94 ns after a half-range code jump,
        which can flip a decision near 90 degrees.
@@ -89,9 +90,11 @@ First review
      - Two RC poles of a few ns, and iqcal entering each code from the one the search tests
        before it, with one half-range jump, on the logic's schedule.
      - The iqcal bench enters each preset code from its search predecessor and adds a jump from
-       128 codes away. At tt the jump still misses by about 0.5 degrees 94 ns after the code
-       change, so iq_flip counts three flips (design notes, half-range jump). Open. The model's
-       pd dynamics are not built yet.
+       128 codes away. In the CI run's eight mismatch samples at tt the IQ phase error is at most
+       1.17 degrees, but three samples show no flip within the five codes (design notes,
+       comparator decision against the mixer gates), and an earlier run with code 127 saw the
+       jump 0.5 degrees short of settled (design notes, half-range jump). Open. The model's pd
+       dynamics are not built yet.
    * - DR-9
      - The magnitude budget summed to about 0.16, over the 0.1 row.
      - moderate
