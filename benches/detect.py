@@ -18,8 +18,10 @@ def main():
     detection.report(result, context["folder"])
 
     # The logic's share comes from its synthesised netlist, because d_cosim draws no current.
-    # The power row binds at nominal tt alone (no mismatch seed), so the logic runs only there.
-    if context["corner"] == "tt" and "SIGNOFF_SEED" not in os.environ:
+    # The power row binds at nominal tt alone, so the logic runs only there. signoff gives a
+    # mismatch sample a numbered seed and leaves the seed empty in the nominal run.
+    nominal = not os.environ.get("SIGNOFF_SEED", "none").isdigit()
+    if context["corner"] == "tt" and nominal:
         logic_uw = detection.logic_power_uw(context)
         print(f"logic_power_uw = {logic_uw:.4g}")
         print(f"power_mw = {result['analog_power_mw'] + logic_uw / 1000:.4g}")
