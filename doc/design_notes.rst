@@ -215,3 +215,11 @@ Code search window at ff_cold (open)
    period": the last LO period before each code step is cut from the simulator's own timepoints,
    which are sparse at ff_cold, so the slice can fall just short of a whole period. The cut
    should interpolate onto a whole period instead.
+
+Nominal run of the detect bench
+   The CI run at commit dfc40ad printed no power_mw at nominal tt, so the detection power row
+   went unmeasured: the bench ran the logic's power only where SIGNOFF_SEED was unset, and
+   signoff sets it empty in a nominal run. The bench now takes a run without a numbered seed as
+   nominal. The analog part read 3.78 mW there, and the logic's netlist alone 19 uW in an
+   earlier run at tt (``python -m decal.detection`` through a scratch script), so the row is
+   expected at about 3.80 mW; no CI run has shown it yet.
