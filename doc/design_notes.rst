@@ -221,5 +221,5 @@ Nominal run of the detect bench
    went unmeasured: the bench ran the logic's power only where SIGNOFF_SEED was unset, and
    signoff sets it empty in a nominal run. The bench now takes a run without a numbered seed as
    nominal. The analog part read 3.78 mW there, and the logic's netlist alone 19 uW in an
-   earlier run at tt (``python -m decal.detection`` through a scratch script), so the row is
+   earlier run at tt (a scratch script calling ``decal.detection.logic_power_uw``), so the row is
    expected at about 3.80 mW; no CI run has shown it yet.
