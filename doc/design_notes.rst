@@ -223,3 +223,10 @@ Nominal run of the detect bench
    nominal. The analog part read 3.78 mW there, and the logic's netlist alone 19 uW in an
    earlier run at tt (a scratch script calling ``decal.detection.logic_power_uw``), so the row is
    expected at about 3.80 mW; no CI run has shown it yet.
+
+Repeated timepoints in the whole-circuit run
+   The CI run at commit dfc40ad ended its whole-circuit run at tt with "time does not increase":
+   the event-driven d_cosim parts leave repeated timepoints (10 in 304,728), which the readout's
+   window mean refuses. The detection measurement now drops them first. Measured again from
+   that run's own waveforms, the search settled at code 149 with DONE 1.31 us after EN, and the
+   four loads read within 1.70 degrees and 0.015 of their true Gamma, settling in 30.3 ns.

@@ -41,8 +41,17 @@ def run_detection(context, code=None, logic=False, start=500e-9, en_rise=40e-9, 
         raise spice.SimulationError(f"{LOGIC_VVP} is missing (make logic)")
     spice.run(deck, context["folder"], name)
     columns = [column[2:-1] if column.startswith("v(") else column for column in saved]
-    waves = spice.load_wrdata(context["folder"] / "detect.txt", columns)
+    waves = increasing(spice.load_wrdata(context["folder"] / "detect.txt", columns))
     return measure(waves, plan, context["vdd"])
+
+
+def increasing(waves):
+    """The waveforms without repeated timepoints, which the event-driven d_cosim parts leave."""
+    time = waves["time"]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    if not np.all(np.diff(time[keep]) > 0):
+        raise spice.SimulationError("the simulator's time runs backwards")
+    return {name: values[keep] for name, values in waves.items()}
 
 
 def measure(waves, plan, vdd):
