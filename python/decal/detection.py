@@ -47,10 +47,10 @@ def run_detection(context, code=None, logic=False, start=500e-9, en_rise=40e-9, 
 
 def increasing(waves):
     """The waveforms without repeated timepoints, which the event-driven d_cosim parts leave."""
-    time = waves["time"]
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    if not np.all(np.diff(time[keep]) > 0):
+    steps = np.diff(waves["time"])
+    if np.any(steps < 0):
         raise spice.SimulationError("the simulator's time runs backwards")
+    keep = np.concatenate(([True], steps > 0))
     return {name: values[keep] for name, values in waves.items()}
 
 
