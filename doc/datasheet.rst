@@ -76,11 +76,158 @@ condition is part of the specification.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+From the CI run of commit dfc40ad (2026-12-20 at 00:20 UTC), on the schematic. In that run the
+whole-circuit row, the detection power and iq_flip ended as the README's results section
+describes: the whole circuit at tt reads the four loads within 1.70 degrees and 0.015 when its
+waveforms are measured again, and the detection power is about 3.80 mW at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - IQ phase error after calibration at the settled code, at the mixer gates
+     - at most 6
+     - 1.166
+     - deg
+     - tt sample 3
+     - met on the schematic
+   * - comparator decisions change exactly once, between the settled code and one neighbour
+     - at least 1, at most 1
+     - 0
+     - 
+     - tt sample 3
+     - missed on the schematic
+   * - Q-to-I phase range covers 90 degrees (margin on the nearer side)
+     - at least 0
+     - 47.823
+     - deg
+     - tt sample 2
+     - met on the schematic
+   * - largest phase step between adjacent DTC codes
+     - at most 3
+     - 3.4174
+     - deg
+     - tt sample 2
+     - missed on the schematic
+   * - detected phase error after calibration, worst of four phases at \|Gamma\| 0.5
+     - at most 20
+     - 1.822
+     - deg
+     - tt sample 2
+     - met on the schematic
+   * - detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5
+     - at most 0.1
+     - 0.02094
+     - 
+     - tt sample 3
+     - met on the schematic
+   * - detected magnitude error, stretch goal
+     - at most 0.05
+     - 
+     - 
+     - 
+     - not measured (stretch)
+   * - TIA outputs settle after each load step
+     - at most 40
+     - 
+     - ns
+     - 
+     - not measured
+   * - detection-mode supply power
+     - at most 4
+     - 
+     - mW
+     - 
+     - not measured
+   * - detection-mode supply power, stretch goal
+     - at most 2
+     - 
+     - mW
+     - 
+     - not measured (stretch)
+   * - supply current with every block powered down, clocks and PA drive running
+     - at most 10
+     - 4.217
+     - uA
+     - ff_hot
+     - met on the schematic
+   * - whole circuit from enable: search, reference, four phases; detected phase error
+     - at most 20
+     - 
+     - deg
+     - 
+     - not measured
+   * - whole circuit from enable at every corner; detected phase error
+     - at most 20
+     - 
+     - deg
+     - 
+     - not measured
+   * - worst loop phase margin of the TIAs and the self-biased gm stage
+     - at least 60
+     - 92.5
+     - deg
+     - ss_cold
+     - met on the schematic
+   * - self-biased nodes within 1% of VDD of their final value after enable, from either rail
+     - at most 1000
+     - 423.59
+     - ns
+     - ss_cold
+     - met on the schematic
+   * - calibration complete after enable, full binary search on the model
+     - at most 5
+     - 
+     - us
+     - 
+     - not measured
+   * - IQ phase after calibration, model against transistors at the same corner
+     - at most 3
+     - 
+     - deg
+     - 
+     - not measured
+   * - failures of the self-checking bench around the model
+     - at most 0
+     - 
+     - 
+     - 
+     - not measured
+   * - unknown outputs after reset in Icarus
+     - at most 0
+     - 
+     - 
+     - 
+     - not measured
+   * - routing and DRC violations after the stock OpenROAD flow
+     - at most 0
+     - 
+     - 
+     - 
+     - not measured
+   * - worst setup slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 
+     - ns
+     - 
+     - not measured
+   * - worst hold slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 
+     - ns
+     - 
+     - not measured
 
 Plots
 -----
 
+Both are made by ``python -m decal.plots`` from the folders of the same CI run.
+
 .. image:: plots/dtc_phase.png
 
-.. image:: plots/function_gamma_tt.png
+.. image:: plots/detect_gamma_tt.png
