@@ -8,7 +8,7 @@ import numpy as np
 from decal import detection, spice
 
 EN_RISE = 40e-9
-DETECT_START = 1.45e-6      # DONE is due 1.34 us after EN at 32 MHz
+DETECT_START = 1.40e-6      # DONE is due 1.31 us after EN at 32 MHz
 
 # One run costs about 80 CPU minutes, so CI runs it at tt alone; `make function-corners`
 # sets FUNCTION_CORNERS=all to run the others.

@@ -230,3 +230,11 @@ Repeated timepoints in the whole-circuit run
    window mean refuses. The detection measurement now drops them first. Measured again from
    that run's own waveforms, the search settled at code 149 with DONE 1.31 us after EN, and the
    four loads read within 1.70 degrees and 0.015 of their true Gamma, settling in 30.3 ns.
+
+Length of the whole-circuit run
+   The CI run at commit dfc40ad took 97 minutes in its spec check, set by the whole-circuit run at
+   tt (400,000 timepoints, 95,000 of them rejected, 5,826 s of ngspice CPU), which left CI close
+   to its two-hour limit once the planted faults had run. The detection states now start 50 ns
+   after DONE is due and last 50 ns each (settling measured 30 ns at tt), and the whole-circuit
+   deck alone runs at reltol 2e-3, which took a fifth off a 20 ns comparison run of the top with
+   the LO edges unmoved to 0.01 ps. No CI run has timed the change yet.

@@ -9,7 +9,7 @@ T_LO = 1 / F_LO
 T_SYS = 31.25e-9
 PA_DETECT = 0.49        # differential source amplitude for -6 dBm into a matched antenna
 PA_OFF_MODE = 0.977     # 0 dBm
-SEGMENT = 60e-9         # one detection state
+SEGMENT = 50e-9         # one detection state: 35 ns to settle, then the averaging window
 WINDOW = 36 * T_LO      # averaging window at the end of each state, whole LO periods
 STATES = ["zero", "cal", "load_45", "load_135", "load_225", "load_315"]
 
@@ -129,7 +129,7 @@ def cal_control(plan):
 
 
 def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_rise=40e-9, probes=(),
-                   clock_from=0.0):
+                   clock_from=0.0, options=""):
     """The whole analog top in detection, with the code either preset or set by the search logic.
 
     With a preset CODE the bench drives the code bits and enables through kit buffers on vdrv.
@@ -137,7 +137,10 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     detection states of PLAN must start after DONE.
     """
     vdd = context["vdd"]
-    lines = [title, includes(context), ".option num_threads=1", ""]
+    lines = [title, includes(context), ".option num_threads=1"]
+    if options:
+        lines.append(f".options {options}")
+    lines.append("")
     lines.append(supplies_and_clock(vdd, clock_from))
 
     if logic_vvp is None:
