@@ -46,5 +46,6 @@ end
 linearize v(loi) v(loq) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 wrdata dtc_sweep.txt v(loi) v(loq) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 rusage all
+shell python3 -m decal.cputime probe ngspice_cpu.txt
 .endc
 .end

@@ -63,5 +63,6 @@ end
 let settle_ns = worst*1e9
 echo "settle_ns = $&settle_ns"
 rusage all
+shell python3 -m decal.cputime probe ngspice_cpu.txt
 .endc
 .end

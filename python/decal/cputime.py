@@ -1,58 +1,109 @@
-"""CPU time of each bench in a signoff run, from the ngspice logs of its run folders."""
+"""ngspice CPU time of each bench in a signoff run, and the probe that records it."""
 
+import os
 import pathlib
 import re
 import sys
 
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-LOADING = re.compile(r"Netlist loading time = ([0-9.eE+-]+)")
+RECORD = "ngspice_cpu.txt"
+PROBE = f"shell python3 -m decal.cputime probe {RECORD}"
+TOTAL_BUDGET_MIN = 300
+RUN_BUDGET_MIN = 15
+
+
+# The ngspice 45 build here prints only elapsed time from `rusage`, so each deck ends with a
+# shell line that reads user and system time of its ngspice process from the kernel.
+
+def process_cpu_s(pid):
+    """User plus system CPU seconds of process PID, and its command name and parent."""
+    text = pathlib.Path(f"/proc/{pid}/stat").read_text()
+    name = text[text.index("(") + 1:text.rindex(")")]
+    fields = text[text.rindex(")") + 2:].split()
+    parent = int(fields[1])
+    ticks = int(fields[11]) + int(fields[12])
+    return ticks / os.sysconf("SC_CLK_TCK"), name, parent
+
+
+def ngspice_ancestor_cpu_s(pid):
+    """CPU seconds of the nearest ngspice process above PID."""
+    while pid > 1:
+        seconds, name, parent = process_cpu_s(pid)
+        if name == "ngspice":
+            return seconds
+        pid = parent
+    raise RuntimeError("no ngspice process above the probe")
+
+
+def probe(record):
+    with open(record, "a") as handle:
+        handle.write(f"ngspice_cpu_s = {ngspice_ancestor_cpu_s(os.getppid()):.2f}\n")
 
 
 def run_seconds(folder):
-    """CPU seconds that ngspice reported over every log in one run folder, or None."""
-    total = 0.0
-    found = False
-    for log in sorted(pathlib.Path(folder).rglob("*.log")):
-        text = log.read_text(errors="replace")
-        for pattern in (ANALYSIS, LOADING):
-            for match in pattern.finditer(text):
-                total += float(match.group(1))
-                found = True
-    return total if found else None
+    """ngspice CPU seconds recorded over one run folder, and how many ngspice logs lack one."""
+    folder = pathlib.Path(folder)
+    total, records = 0.0, 0
+    for path in folder.rglob(RECORD):
+        for line in path.read_text().splitlines():
+            name, _, value = line.partition("=")
+            if name.strip() != "ngspice_cpu_s":
+                raise ValueError(f"{path}: unreadable line {line!r}")
+            total += float(value)
+            records += 1
+    logs = sum(1 for log in folder.rglob("*.log")
+               if re.search(r"^Circuit: ", log.read_text(errors="replace"), re.MULTILINE))
+    return total, max(logs - records, 0), records
 
 
 def bench_times(spec_folder):
-    """Per bench: runs, runs without a time, total and largest CPU seconds."""
+    """Per bench: runs, ngspice runs without a record, total and largest CPU seconds."""
     result = {}
     for bench in sorted(p for p in pathlib.Path(spec_folder).iterdir() if p.is_dir()):
-        runs = [p for p in bench.iterdir() if p.is_dir()]
+        runs = sorted(p for p in bench.iterdir() if p.is_dir())
         times = [run_seconds(run) for run in runs]
-        known = [t for t in times if t is not None]
         result[bench.name] = {
             "runs": len(runs),
-            "unrecorded": len(times) - len(known),
-            "total_s": sum(known),
-            "max_s": max(known) if known else None,
+            "unrecorded": sum(missing for _, missing, _ in times),
+            "total_s": sum(seconds for seconds, _, _ in times),
+            "max_s": max((seconds for seconds, _, _ in times), default=0.0),
+            "longest": max(zip(times, runs), key=lambda pair: pair[0][0])[1].name if runs else "-",
         }
     return result
 
 
-def main(argv):
-    root = pathlib.Path(argv[1] if len(argv) > 1 else "build/signoff")
-    spec_folders = sorted(root.glob("*/spec"))
+def report(root):
+    spec_folders = sorted(path for path in pathlib.Path(root).rglob("spec") if path.is_dir())
     if not spec_folders:
         print(f"no signoff run folders under {root}")
         return 1
+    grand = 0.0
+    over = []
     for spec_folder in spec_folders:
-        print(f"{spec_folder.parent.name}: ngspice CPU time by bench (one thread a run)")
-        print(f"{'bench':<12}{'runs':>6}{'total min':>12}{'longest min':>14}")
+        label = spec_folder.parent.relative_to(root)
+        print(f"{label}: ngspice CPU (user + system) by bench, one thread a run")
+        print(f"{'bench':<12}{'runs':>6}{'total min':>12}{'longest min':>14}  longest at")
         for name, entry in bench_times(spec_folder).items():
-            longest = "-" if entry["max_s"] is None else f"{entry['max_s'] / 60:.1f}"
-            line = f"{name:<12}{entry['runs']:>6}{entry['total_s'] / 60:>12.1f}{longest:>14}"
+            line = (f"{name:<12}{entry['runs']:>6}{entry['total_s'] / 60:>12.1f}"
+                    f"{entry['max_s'] / 60:>14.1f}  {entry['longest']}")
             if entry["unrecorded"]:
-                line += f"  ({entry['unrecorded']} runs printed no time)"
+                line += f"  ({entry['unrecorded']} ngspice runs recorded no time)"
             print(line)
+            grand += entry["total_s"]
+            if entry["max_s"] > RUN_BUDGET_MIN * 60:
+                over.append(f"{label} {name} at {entry['longest']}: {entry['max_s'] / 60:.1f} min")
+    minutes = grand / 60
+    print(f"total ngspice CPU: {minutes:.1f} min against a budget of {TOTAL_BUDGET_MIN} min; "
+          f"at least {minutes / 8:.1f} min of wall time on eight cores, {minutes / 2:.1f} on two")
+    for entry in over:
+        print(f"over the {RUN_BUDGET_MIN} min a run: {entry}")
     return 0
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "probe":
+        probe(argv[2])
+        return 0
+    return report(pathlib.Path(argv[1] if len(argv) > 1 else "build/signoff"))
 
 
 if __name__ == "__main__":

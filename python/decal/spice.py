@@ -2,11 +2,14 @@
 
 import os
 import pathlib
+import resource
 import shutil
 import subprocess
 import tomllib
 
 import numpy as np
+
+from decal import cputime
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -78,12 +81,17 @@ def run(deck, folder, name="run", timeout=4 * 3600):
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), HOME=str(folder))
     log_path = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log_file:
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                                   stdout=log_file, stderr=subprocess.STDOUT, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{path} ran past {timeout} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(folder / cputime.RECORD, "a") as record:
+        record.write(f"ngspice_cpu_s = {seconds:.2f}\n")
     log = log_path.read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if line.lower().startswith("error") or "failed!" in line
