@@ -6,13 +6,13 @@ import re
 import sys
 
 RECORD = "ngspice_cpu.txt"
-PROBE = f"shell python3 -m decal.cputime probe {RECORD}"
 TOTAL_BUDGET_MIN = 300
 RUN_BUDGET_MIN = 15
 
 
-# The ngspice 45 build here prints only elapsed time from `rusage`, so each deck ends with a
-# shell line that reads user and system time of its ngspice process from the kernel.
+# The ngspice 45 build here prints only elapsed time from `rusage`. The plain decks end with
+# `shell python3 -m decal.cputime probe ngspice_cpu.txt`, which reads the user and system time of
+# their ngspice process from the kernel; decal.spice.run records its own ngspice children.
 
 def process_cpu_s(pid):
     """User plus system CPU seconds of process PID, and its command name and parent."""
