@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 # Every run of a signoff check starts at once and the machine shares its cores among them, so
-# that the 80-minute whole-circuit run does not queue behind the rows that the limits list first.
+# that the whole-circuit run, the longest, does not queue behind the rows that the limits list first.
 SIGNOFF_JOBS ?= 40
 
 .PHONY: all install logic sim test pytest rtl-test signoff tables blocks budget function-corners cputime clean

@@ -10,7 +10,7 @@ from decal import detection, spice
 EN_RISE = 40e-9
 DETECT_START = 1.40e-6      # DONE is due 1.31 us after EN at 32 MHz
 
-# One run costs about 80 CPU minutes, so CI runs it at tt alone; `make function-corners`
+# One run costs about 42 CPU minutes, so CI runs it at tt alone; `make function-corners`
 # sets FUNCTION_CORNERS=all to run the others.
 CI_CORNERS = ("tt",)
 

@@ -238,3 +238,37 @@ Length of the whole-circuit run
    after DONE is due and last 50 ns each (settling measured 30 ns at tt), and the whole-circuit
    deck alone runs at reltol 2e-3, which took a fifth off a 20 ns comparison run of the top with
    the LO edges unmoved to 0.01 ps. No CI run has timed the change yet.
+
+Cost of the co-simulated logic
+   The whole-circuit run at tt spent about 60 minutes of CPU with the logic in d_cosim, where the
+   same deck with bench sources in place of the logic would need about half. Over the first 150 ns
+   at tt the deck took 261 s of CPU with the logic and 132 s without it, with 17,510 against 11,913
+   accepted and 5,037 against 947 rejected timepoints. Over 20 ns, a single unconnected XSPICE
+   digital buffer added to the deck without the logic gave 2,197 accepted timepoints, against
+   2,194 with the co-simulation and 1,609 with neither, and ngspice
+   prints "Reducing trtol to 1 for xspice 'A' devices": it cuts the truncation tolerance from 7 to
+   1 for the whole circuit once any XSPICE device is present, and ``.options trtol`` does not undo
+   it. The deck now sets ``xtrtol=7``, the tolerance of every other bench, and runs at the common
+   reltol of 1e-3 again. Three whole runs at tt (``signoff sim signoff/decal.toml function --corner
+   tt``) compare the settings.
+
+   ======================  ====  ===============  =========  ========
+   trtol, reltol           code  phase error deg  mag error  CPU min
+   ======================  ====  ===============  =========  ========
+   1, 2e-3                 150   1.63             0.013      about 60
+   7, 2e-3                 153   3.80             0.025      31.2
+   7, 1e-3                 152   1.65             0.009      41.6
+   ======================  ====  ===============  =========  ========
+
+   The detect bench at code 153 reads 1.67 degrees and 0.010, so the looser reltol with trtol 7
+   costs two degrees of phase, and we kept 1e-3. The first figure is read from the process table,
+   because that run started before the CPU record existed.
+
+CPU time of a run
+   The CPU table that CI printed summed ngspice's "Total analysis time", which is wall time and
+   grows with the machine's load. The ngspice 45 build here prints no user or system time under
+   ``rusage`` at all, only elapsed time. The command benches now take each ngspice run's user and
+   system time from the kernel's accounting of the child process, and the two plain decks (dtc
+   and startup) end with a shell line that reads the same for their own ngspice process. Each run
+   folder keeps the figures in ``ngspice_cpu.txt``, and ``make cputime`` adds them up. A dtc run
+   at tt recorded 268.7 s against 269.1 s of elapsed time, with a core to itself.

@@ -33,13 +33,10 @@ def run_detection(context, code=None, logic=False, start=500e-9, en_rise=40e-9, 
     probes = ["v(done)", "v(dec)"] + [f"v(code{bit})" for bit in range(8)] if logic else []
     # With a preset code the LO starts 100 ns before the zero state: the bias nodes settle
     # without it at a fraction of the run time, and the mixer and TIAs follow within 40 ns.
-    # The whole-circuit run is the longest of the sign-off, and its row allows 20 degrees, so it
-    # runs at reltol 2e-3, which took a fifth off a 20 ns run of the top with the edges unmoved.
     clock_from = 0.0 if logic else start - 100e-9
     deck, saved = testbench.detection_deck(
         context, plan, bench_loads(), f"DECAL detection ({name})", code=code,
-        logic_vvp=LOGIC_VVP if logic else None, en_rise=en_rise, probes=probes, clock_from=clock_from,
-        options="reltol=2e-3" if logic else "")
+        logic_vvp=LOGIC_VVP if logic else None, en_rise=en_rise, probes=probes, clock_from=clock_from)
     if logic and not LOGIC_VVP.is_file():
         raise spice.SimulationError(f"{LOGIC_VVP} is missing (make logic)")
     spice.run(deck, context["folder"], name)

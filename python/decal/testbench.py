@@ -129,7 +129,7 @@ def cal_control(plan):
 
 
 def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_rise=40e-9, probes=(),
-                   clock_from=0.0, options=""):
+                   clock_from=0.0):
     """The whole analog top in detection, with the code either preset or set by the search logic.
 
     With a preset CODE the bench drives the code bits and enables through kit buffers on vdrv.
@@ -137,10 +137,7 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     detection states of PLAN must start after DONE.
     """
     vdd = context["vdd"]
-    lines = [title, includes(context), ".option num_threads=1"]
-    if options:
-        lines.append(f".options {options}")
-    lines.append("")
+    lines = [title, includes(context), ".option num_threads=1", ""]
     lines.append(supplies_and_clock(vdd, clock_from))
 
     if logic_vvp is None:
@@ -168,8 +165,13 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     lines.append(network(plan, loads))
 
     saved = ["v(vip)", "v(vin)", "v(vqp)", "v(vqn)", "i(vdd)"] + list(probes)
+    lines.append(".control")
+    if logic_vvp is not None:
+        # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE device, which cost 1.6 times
+        # the CPU over the first 150 ns at tt. The logic's events are breakpoints anyway, so the
+        # whole-circuit run keeps the truncation tolerance of every other bench.
+        lines.append("set xtrtol=7")
     lines += [
-        ".control",
         "save " + " ".join(saved),
         f"tran 10p {plan.stop:.6e} 0 25p",
         "wrdata detect.txt " + " ".join(saved),
