@@ -76,10 +76,11 @@ condition is part of the specification.
 Performance
 -----------
 
-From the CI run of commit dfc40ad (2026-12-20 at 00:20 UTC), on the schematic. In that run the
-whole-circuit row, the detection power and iq_flip ended as the README's results section
-describes: the whole circuit at tt reads the four loads within 1.70 degrees and 0.015 when its
-waveforms are measured again, and the detection power is about 3.80 mW at tt.
+From the CI run of commit 004899c (2026-12-20 at 09:11 UTC), on the schematic, copied from
+signoff's own table. The nominal rows at every corner read "not measured" while any corner gives
+no figure. Their figures at tt, ff_cold and ff_hot, and the reasons for the missing corners, are
+in the README's results section. The whole circuit at tt settled at code 152 with DONE 1.314 us
+after EN and read the four loads within 1.649 degrees and 0.0089.
 
 .. list-table::
    :header-rows: 1
@@ -96,60 +97,96 @@ waveforms are measured again, and the detection power is about 3.80 mW at tt.
      - deg
      - tt sample 3
      - met on the schematic
+   * - IQ phase error after calibration at the settled code, nominal run at every corner
+     - at most 6
+     -
+     - deg
+     -
+     - not measured
    * - comparator decisions change exactly once, between the settled code and one neighbour
      - at least 1, at most 1
      - 0
-     - 
+     -
      - tt sample 3
      - missed on the schematic
+   * - comparator decisions change exactly once, nominal run at every corner
+     - at least 1, at most 1
+     -
+     -
+     -
+     - not measured
    * - Q-to-I phase range covers 90 degrees (margin on the nearer side)
      - at least 0
      - 47.823
      - deg
      - tt sample 2
      - met on the schematic
+   * - Q-to-I phase range covers 90 degrees, nominal run at every corner
+     - at least 0
+     -
+     - deg
+     -
+     - not measured
    * - largest phase step between adjacent DTC codes
      - at most 3
      - 3.4174
      - deg
      - tt sample 2
      - missed on the schematic
+   * - largest phase step between adjacent DTC codes, nominal run at every corner
+     - at most 3
+     -
+     - deg
+     -
+     - not measured
    * - detected phase error after calibration, worst of four phases at \|Gamma\| 0.5
      - at most 20
-     - 1.822
+     - 1.77
      - deg
      - tt sample 2
      - met on the schematic
+   * - detected phase error after calibration at \|Gamma\| 0.5, nominal run at every corner
+     - at most 20
+     -
+     - deg
+     -
+     - not measured
    * - detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5
      - at most 0.1
-     - 0.02094
-     - 
+     - 0.02129
+     -
      - tt sample 3
      - met on the schematic
+   * - detected magnitude error after calibration at \|Gamma\| 0.5, nominal run at every corner
+     - at most 0.1
+     -
+     -
+     -
+     - not measured
    * - detected magnitude error, stretch goal
      - at most 0.05
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not measured (stretch)
    * - TIA outputs settle after each load step
      - at most 40
-     - 
+     -
      - ns
-     - 
+     -
      - not measured
    * - detection-mode supply power
      - at most 4
-     - 
+     - 3.802
      - mW
-     - 
-     - not measured
+     - tt
+     - met on the schematic
    * - detection-mode supply power, stretch goal
      - at most 2
-     - 
+     - 3.802
      - mW
-     - 
-     - not measured (stretch)
+     - tt
+     - missed on the schematic (stretch)
    * - supply current with every block powered down, clocks and PA drive running
      - at most 10
      - 4.217
@@ -158,15 +195,15 @@ waveforms are measured again, and the detection power is about 3.80 mW at tt.
      - met on the schematic
    * - whole circuit from enable: search, reference, four phases; detected phase error
      - at most 20
-     - 
+     - 1.649
      - deg
-     - 
-     - not measured
+     - tt
+     - met on the schematic
    * - whole circuit from enable at every corner; detected phase error
      - at most 20
-     - 
+     -
      - deg
-     - 
+     -
      - not measured
    * - worst loop phase margin of the TIAs and the self-biased gm stage
      - at least 60
@@ -182,52 +219,56 @@ waveforms are measured again, and the detection power is about 3.80 mW at tt.
      - met on the schematic
    * - calibration complete after enable, full binary search on the model
      - at most 5
-     - 
+     -
      - us
-     - 
+     -
      - not measured
    * - IQ phase after calibration, model against transistors at the same corner
      - at most 3
-     - 
+     -
      - deg
-     - 
+     -
      - not measured
    * - failures of the self-checking bench around the model
      - at most 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not measured
    * - unknown outputs after reset in Icarus
      - at most 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not measured
    * - routing and DRC violations after the stock OpenROAD flow
      - at most 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not measured
    * - worst setup slack at the slow and fast corners with a 5% derate
      - at least 0
-     - 
+     -
      - ns
-     - 
+     -
      - not measured
    * - worst hold slack at the slow and fast corners with a 5% derate
      - at least 0
-     - 
+     -
      - ns
-     - 
+     -
      - not measured
 
 Plots
 -----
 
-Both are made by ``python -m decal.plots`` from the folders of the same CI run.
+All three are made by ``python -m decal.plots`` from the folders of the same CI run: the DTC
+phase against code at the corners that gave a sweep, and the detected against the true Gamma of
+the four loads in the detect bench and in the whole-circuit run at tt.
 
 .. image:: plots/dtc_phase.png
 
 .. image:: plots/detect_gamma_tt.png
+
+.. image:: plots/function_gamma_tt.png

@@ -195,11 +195,14 @@ Whole-circuit run as the tail of CI
 
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to
-   3.42 degrees, each a backward step of the same size at the MSB transition (code 127 to 128),
-   against 2.02 degrees without mismatch. Bit 7's 30 units no longer match bits 0 to 6 once the
-   nodes' resistors, drivers and unit caps spread. The range margin holds at 47.8 to 57.0
-   degrees. A smaller MSB (29 units) would centre the nominal step but not remove the spread;
-   segmenting the upper bits into equal thermometer-coded slices would.
+   3.42 degrees, each a backward step of the same size at the MSB transition (code 127 to 128).
+   The nominal run at tt in the CI run of 004899c reads 3.40 degrees, the same backward step,
+   so it is built into the bank rather than caused by
+   mismatch: bit 7's 30 units do not match bits 0 to 6, which load the nodes unevenly (RV-2 of
+   the review of the first circuit). This note gave 2.02 degrees without mismatch before, from a
+   run that we could not trace to the present netlist. The range margin holds at 47.8 to 57.0
+   degrees. Exact binary weights with one profile along the chain for every bit, or the upper
+   bits as equal thermometer-coded slices, would remove the step.
 
 Comparator decision against the mixer gates under mismatch (open)
    In the CI run's eight mismatch samples at tt, the IQ phase error at the settled code is 0.19

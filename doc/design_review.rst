@@ -4,7 +4,8 @@ Design review of the plan
 The plan was reviewed twice before design work, by reviewers who had only the specification and
 the plan, and who worked concrete cases through it by hand. The table below is our record of what
 they found, what we changed, and the test or run that now covers each case. Where a part is not
-built yet, the case says so and stands in ``signoff/pending``.
+built yet, the case says so and stands in ``signoff/pending``. "The CI run" below is the
+``.ci/run`` of commit 004899c in a fresh clone, whose results are in the README.
 
 Status words: *fixed* (the design changed and a test or run covers it), *handled* (the plan
 already had the fix and a test or run covers it), *not built yet* (the part does not exist, and
@@ -28,7 +29,7 @@ First review
      - The readout forms V = I - jQ, stated in the readout and the datasheet.
      - ``tests/test_readout.py`` drives the readout from sampled waveforms (a sine through square
        LOs with Q lagging T/4) and gets 45 degrees for 45. The detect bench at tt reads the four
-       loads within 1.7 degrees and 0.010. Fixed.
+       loads within 1.67 degrees and 0.010 in the CI run. Fixed.
    * - DR-2
      - The off S_ANT's capacitance turns the CAL reference at XA to about 0.51 at -24 degrees,
        which a readout that multiplies by 0.5 turns into a 25 degree error.
@@ -37,8 +38,11 @@ First review
        de-embeds S_ANT's two-port, both from the refnet AC bench at tt.
      - ``python -m decal.refnet_ac`` at the five corners gives |Gamma_cal| from 0.457 to 0.517 at
        -16.7 to -17.4 degrees, and S_ANT from 0.21 to 0.25 dB. ``tests/test_readout.py`` runs the
-       readout at capacitance scales 0.92 and 1.08. The detect bench runs at every corner in CI.
-       Fixed.
+       readout at capacitance scales 0.92 and 1.08. In the CI run the detect bench reads within
+       1.67 degrees and 0.010 at tt and 5.02 degrees and 0.040 at ff_hot, but gives no figure at
+       ss_cold and ss_hot (the DTC stops) or at ff_cold (its window cut fails). The refnet
+       schematic also lacks the isolated-well junctions of its switches, which move Gamma_cal
+       (RV-8 of the review of the first circuit). Open.
    * - DR-3
      - Refnet switches sit on a node at 0 V DC, so the open ones conduct and the closed S_ANT
        pinches off on the RF crests.
@@ -56,21 +60,24 @@ First review
        plus Vthn, never above VDD.
      - ``python -m decal.blocks mixer_conduction`` at ss_cold, tt and ff_cold: each switch
        conducts 49.3 to 50.4% of the period, 16 to 21 mV of 2.4 GHz at the gm output, peak
-       gate-source voltage 1.03 V at ff_cold. Detect at ss_cold runs in CI. Fixed.
+       gate-source voltage 1.03 V at ff_cold. Fixed in the block run. Detect at ss_cold gives no
+       figure in the CI run, because the DTC stops there.
    * - DR-5
      - Self-biased inverters are near weak inversion at ss_cold, so gm falls and the third
        harmonic grows.
      - serious
      - gm and TIAs sized at ss_cold from gm/ID tables built at that corner, detection at -6 dBm.
      - ``python -m decal.blocks gm_harmonic`` at ss_cold: 0.032% third harmonic at the |Gamma| 0.7
-       swing (limit 1%). The stab and startup benches meet their rows at all five corners. Fixed.
+       swing (limit 1%). In the CI run the stab bench gives 92.5 to 111.5 degrees of margin and
+       the startup bench 281 to 424 ns over the five corners. Fixed.
    * - DR-6
      - Power-down current misses the ungated logic clock and counts the bench clock buffer.
      - serious
      - CLK_SYS is gated by the kit's clock-gating cell, the pdown bench runs the synthesised
        logic on the kit's standard-cell SPICE, and bench drivers have their own supply.
-     - The pdown bench at ff_hot enters off from detection and measures 3.96 uA with CLK held
-       and 3.91 uA with CLK running, 0.05 uA apart (limit 10 uA, agreement 1 uA). Fixed.
+     - The pdown bench at ff_hot enters off from detection. In the CI run it measures 3.54 uA
+       with CLK held and 4.22 uA with CLK running, 0.68 uA apart (limit 10 uA, agreement 1 uA).
+       Fixed.
    * - DR-7
      - With 7 bits the DTC step at the slow corners is over 2 degrees, and top codes pass 180
        degrees, where the XOR sense inverts.
@@ -78,11 +85,12 @@ First review
      - 8 bits, at most 1.3 degrees per step at the slow corners, the MSB trial code below 180
        degrees, phase unwrapped along the sweep.
      - The dtc bench at tt with four mismatch samples, and at the other corners by
-       ``signoff sim``; ``tests/test_iqphase.py`` has a phase that crosses 180 degrees. At tt the
-       largest step is 2.02 degrees without mismatch and up to 3.42 with it; at ff_cold the range
-       margin is 24.9 degrees. At ss_cold and ss_hot the chain stops passing the clock from code
-       64 after three recorded attempts (design notes, DTC). Open. The model's mismatch study at
-       the slow corners is not built yet.
+       ``signoff sim``; ``tests/test_iqphase.py`` has a phase that crosses 180 degrees. In the CI
+       run the largest step at tt is 3.40 degrees without mismatch (backwards, at the MSB
+       transition) and up to 3.42 with it, and 2.57 and 2.54 degrees at ff_cold and ff_hot, where
+       the range margins are 15.9 and 15.8 degrees. At ss_cold and ss_hot the chain stops passing
+       the clock after three recorded attempts (design notes, DTC). Open. The model's mismatch
+       study at the slow corners is not built yet.
    * - DR-8
      - One RC pole in the phase detector leaves 1.2 degrees 94 ns after a half-range code jump,
        which can flip a decision near 90 degrees.
@@ -90,8 +98,9 @@ First review
      - Two RC poles of a few ns, and iqcal entering each code from the one the search tests
        before it, with one half-range jump, on the logic's schedule.
      - The iqcal bench enters each preset code from its search predecessor and adds a jump from
-       128 codes away. In the CI run's eight mismatch samples at tt the IQ phase error is at most
-       1.17 degrees, but three samples show no flip within the five codes (design notes,
+       128 codes away. In the CI run the nominal runs at tt and ff_hot flip once, with 0.44 and
+       0.34 degrees of IQ phase error. In its eight mismatch samples at tt the IQ phase error is
+       at most 1.17 degrees, but three samples show no flip within the five codes (design notes,
        comparator decision against the mixer gates), and an earlier run with code 127 saw the
        jump 0.5 degrees short of settled (design notes, half-range jump). Open. The model's pd
        dynamics are not built yet.
@@ -106,7 +115,10 @@ First review
      - moderate
      - One binary-weighted switch per bit, eight-code characterisation in the model bench,
        faults on short benches, a 300 CPU-minute budget.
-     - CI prints each bench's CPU time. See the results in the README.
+     - CI prints each run's ngspice CPU, user and system time, and the total. The CI run used 473
+       CPU minutes (437 for the rows, 36 for the faults) and 82 minutes of wall time on eight
+       cores. Five runs exceed 15 CPU minutes, the whole-circuit run at 41 the longest, after
+       its XSPICE trtol cut was undone (design notes, cost of the co-simulated logic). Open.
 
 Second review
 -------------
@@ -148,5 +160,5 @@ Second review
      - moderate
      - The detect bench runs the synthesised logic on the kit's standard-cell SPICE in the DONE
        state with CLK_SYS running, and adds its power.
-     - The detect bench at tt runs the logic's netlist for 19 uW and adds it to the 3.78 mW of
-       the analog blocks. Fixed.
+     - In the CI run the detect bench at tt runs the logic's netlist for 19.1 uW and adds it to
+       the 3.783 mW of the analog blocks, 3.802 mW in all (limit 4 mW). Fixed.

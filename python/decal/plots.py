@@ -27,7 +27,8 @@ def dtc_phase(spec_folder, out):
     axis.set_xlim(0, 255)
     axis.grid(linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("DTC phase at the dtc outputs, tt mismatch samples (schematic)", fontsize=9)
+    axis.set_title("DTC phase at the dtc outputs, nominal corners and tt samples (schematic)",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)

@@ -24,24 +24,50 @@ comparator, so that no trim is needed.
 
 ## Results
 
-The table below is signoff's own table from one `.ci/run` in a fresh clone of commit dfc40ad, started 2026-12-20 at 00:20 UTC on this project's eight-core machine. Every figure comes from the schematic with estimated wire loads; nothing is drawn yet. Rows with mismatch samples are judged at tt over their samples, the others at every corner that the row names. Rows that are not met stand in `signoff/pending` with their reasons and best figures.
+The table below is signoff's own table (`spec/table.md`) from one `.ci/run` in a fresh clone of
+commit 004899c, started 2026-12-20 at 09:11 UTC on this project's eight-core machine. Its last
+line was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, so nothing is signed
+off yet. Every figure comes from the schematic with estimated wire loads, because nothing is drawn
+yet. Rows with mismatch samples are judged at tt over their samples. Each row that the
+specification binds at every corner also has a nominal row at all five corners, which reads "not
+measured" while any corner gives no figure.
 
-That run's spec check failed, for three rows that the commits after it address. The whole-circuit run at tt simulated to the end, but its measurement refused the 10 repeated timepoints that the co-simulated logic leaves; measured again from that run's own waveforms after the fix, the search settled at code 149 with DONE 1.31 us after EN, and the four loads read within 1.70 degrees and 0.015 of their true Gamma (function_typical, limit 20 degrees). The detect bench printed no detection power at nominal tt, because it missed its nominal run; the analog blocks drew 3.78 mW there, and the logic's netlist alone 19 uW in an earlier run, about 3.80 mW in all (limit 4 mW). iq_flip missed in 3 of 8 samples and was not yet on the pending list. A run of the final commit had not finished when this table was written.
+The nominal rows gave figures at some corners only. At ss_cold and ss_hot the DTC stops passing
+the 2.4 GHz clock, so the dtc, iqcal and detect benches find no LO component there. At ff_cold
+the iqcal and detect benches stop in their code search, on a phase window cut shorter than one LO
+period from the simulator's timepoints. The whole-circuit run is held at tt in CI. The figures
+of the nominal runs below are read from the same run's bench logs.
+
+| Nominal run | tt | ff_cold | ff_hot |
+|---|---|---|---|
+| IQ phase error at the settled code (deg) | 0.444 at code 153 | no figure | 0.342 at code 218 |
+| comparator flips around the settled code | 1 | no figure | 1 |
+| DTC range margin (deg) | 53.89 | 15.86 | 15.78 |
+| largest DTC step (deg) | 3.399 | 2.571 | 2.537 |
+| detected phase error (deg) | 1.666 | no figure | 5.022 |
+| detected magnitude error | 0.0098 | no figure | 0.0396 |
+| TIA settling (ns) | 29.45 | no figure | 26.85 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | IQ phase error after calibration at the settled code, at the mixer gates | at most 6 | 1.166 | deg | tt sample 3 | 0.194 | 1.166 | met on the schematic |
+| IQ phase error after calibration at the settled code, nominal run at every corner | at most 6 |  | deg |  |  |  | not measured |
 | comparator decisions change exactly once, between the settled code and one neighbour | at least 1, at most 1 | 0 |  | tt sample 3 | 0 | 1 | missed on the schematic |
+| comparator decisions change exactly once, nominal run at every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
 | Q-to-I phase range covers 90 degrees (margin on the nearer side) | at least 0 | 47.823 | deg | tt sample 2 | 47.823 | 56.973 | met on the schematic |
+| Q-to-I phase range covers 90 degrees, nominal run at every corner | at least 0 |  | deg |  |  |  | not measured |
 | largest phase step between adjacent DTC codes | at most 3 | 3.4174 | deg | tt sample 2 | 3.2452 | 3.4174 | missed on the schematic |
-| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.822 | deg | tt sample 2 | 1.172 | 1.822 | met on the schematic |
-| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.02094 |  | tt sample 3 | 0.01314 | 0.02094 | met on the schematic |
+| largest phase step between adjacent DTC codes, nominal run at every corner | at most 3 |  | deg |  |  |  | not measured |
+| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.77 | deg | tt sample 2 | 1.104 | 1.77 | met on the schematic |
+| detected phase error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 20 |  | deg |  |  |  | not measured |
+| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.02129 |  | tt sample 3 | 0.014 | 0.02129 | met on the schematic |
+| detected magnitude error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 0.1 |  |  |  |  |  | not measured |
 | detected magnitude error, stretch goal | at most 0.05 |  |  |  |  |  | not measured (stretch) |
 | TIA outputs settle after each load step | at most 40 |  | ns |  |  |  | not measured |
-| detection-mode supply power | at most 4 |  | mW |  |  |  | not measured |
-| detection-mode supply power, stretch goal | at most 2 |  | mW |  |  |  | not measured (stretch) |
+| detection-mode supply power | at most 4 | 3.802 | mW | tt | 3.802 | 3.802 | met on the schematic |
+| detection-mode supply power, stretch goal | at most 2 | 3.802 | mW | tt | 3.802 | 3.802 | missed on the schematic (stretch) |
 | supply current with every block powered down, clocks and PA drive running | at most 10 | 4.217 | uA | ff_hot | 4.217 | 4.217 | met on the schematic |
-| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 |  | deg |  |  |  | not measured |
+| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 | 1.649 | deg | tt | 1.649 | 1.649 | met on the schematic |
 | whole circuit from enable at every corner; detected phase error | at most 20 |  | deg |  |  |  | not measured |
 | worst loop phase margin of the TIAs and the self-biased gm stage | at least 60 | 92.5 | deg | ss_cold | 92.5 | 111.53 | met on the schematic |
 | self-biased nodes within 1% of VDD of their final value after enable, from either rail | at most 1000 | 423.59 | ns | ss_cold | 281.45 | 423.59 | met on the schematic |
@@ -52,6 +78,17 @@ That run's spec check failed, for three rows that the commits after it address. 
 | routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The whole-circuit run settled at code 152, with DONE 1.314 us after EN, and read the four loads
+within 1.649 degrees and 0.0089 of their true Gamma. Of the two planted faults, the clock-gate
+fault was caught by the power-down row, and the DTC bit-swap fault stays on the pending list,
+because the step row already fails without it.
+
+The run took 82 minutes of wall time and 473 minutes of ngspice CPU (user and system time of each
+ngspice process): 437 for the rows and 36 for the faults. That is over the plan's 300 CPU minutes,
+and over its 15 minutes a run in five runs: the whole-circuit run (41.1), detect at ff_hot
+(31.6), the clock-gate fault's pdown (20.0), iqcal at ff_hot (19.7) and pdown (16.7). `.ci/run`
+prints the CPU of each bench after the pending list.
 
 ## Using it
 
@@ -67,8 +104,9 @@ Two commands do all the set-up on a fresh machine (Debian, as root, with the kit
 Other targets: `make blocks` runs the block benches that no row names (refnet large-signal, mixer
 conduction, gm harmonics, pd settling, comparator decisions) at their worst corners,
 `make budget` prints the phasor budget of the detected error per corner, `make tables` rebuilds
-the gm/ID and delay tables and the DTC netlist, and `make function-corners` runs the whole
-circuit at the four corners that CI leaves out.
+the gm/ID and delay tables and the DTC netlist, `make function-corners` runs the whole
+circuit at the four corners that CI leaves out, and `make cputime` prints the ngspice CPU of
+every run under `build/signoff`.
 
 The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45,
 Icarus Verilog and Yosys. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
