@@ -1,5 +1,4 @@
 import os
-import pathlib
 
 import pytest
 
@@ -62,3 +61,10 @@ def test_report_needs_run_folders(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "20.0" in out
     assert "over the 15 min a run: decal function at tt: 20.0 min" in out
+
+
+def test_record_reads_back(tmp_path):
+    path = tmp_path / cputime.RECORD
+    cputime.record(path, 61.234)
+    cputime.record(path, 0.5)
+    assert cputime.run_seconds(tmp_path) == (pytest.approx(61.73), 0, 2)

@@ -34,9 +34,14 @@ def ngspice_ancestor_cpu_s(pid):
     raise RuntimeError("no ngspice process above the probe")
 
 
-def probe(record):
-    with open(record, "a") as handle:
-        handle.write(f"ngspice_cpu_s = {ngspice_ancestor_cpu_s(os.getppid()):.2f}\n")
+def record(path, seconds):
+    """Add one ngspice run's CPU seconds to the record file PATH."""
+    with open(path, "a") as handle:
+        handle.write(f"ngspice_cpu_s = {seconds:.2f}\n")
+
+
+def probe(path):
+    record(path, ngspice_ancestor_cpu_s(os.getppid()))
 
 
 def run_seconds(folder):

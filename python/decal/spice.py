@@ -90,8 +90,7 @@ def run(deck, folder, name="run", timeout=4 * 3600):
             raise SimulationError(f"{path} ran past {timeout} s") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(folder / cputime.RECORD, "a") as record:
-        record.write(f"ngspice_cpu_s = {seconds:.2f}\n")
+    cputime.record(folder / cputime.RECORD, seconds)
     log = log_path.read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if line.lower().startswith("error") or "failed!" in line
