@@ -90,6 +90,9 @@ and over its 15 minutes a run in five runs: the whole-circuit run (41.1), detect
 (31.6), the clock-gate fault's pdown (20.0), iqcal at ff_hot (19.7) and pdown (16.7). `.ci/run`
 prints the CPU of each bench after the pending list.
 
+A second `.ci/run`, in a fresh clone of commit 60ba71b (the same circuits and benches, with one
+writer for the CPU record), started at 10:41 UTC and ended SIGNOFF OPEN with the same table, in a spec check of 3904 s. Its fault runs had not finished when this was written.
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine (Debian, as root, with the kit under
