@@ -91,7 +91,8 @@ and over its 15 minutes a run in five runs: the whole-circuit run (41.1), detect
 prints the CPU of each bench after the pending list.
 
 A second `.ci/run`, in a fresh clone of commit 60ba71b (the same circuits and benches, with one
-writer for the CPU record), started at 10:41 UTC and ended SIGNOFF OPEN with the same table, in a spec check of 3904 s. Its fault runs had not finished when this was written.
+writer for the CPU record), started at 10:41 UTC and ended SIGNOFF OPEN with the same table, in a spec check of 3904 s, the clock-gate fault caught, and exit status 0. It used 502.7
+ngspice CPU minutes.
 
 ## Using it
 
