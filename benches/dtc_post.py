@@ -6,11 +6,12 @@ import sys
 
 import numpy as np
 
-from decal.iqphase import iq_phase, unwrap
+from decal.iqphase import phase_before, unwrap
 from decal.spice import load_wrdata
 
 FREQUENCY = 2.4e9
 BITS = [f"c{bit}" for bit in range(8)]
+AGREEMENT_DEG = 0.1
 
 
 def code_windows(data):
@@ -25,20 +26,27 @@ def code_windows(data):
             if time[b - 1] - time[a] > 1 / FREQUENCY]
 
 
-def sweep_phases(data, periods=1):
-    """Phase at each code 0 to 255, over the last PERIODS whole periods of its window."""
+def sweep_phases(data):
+    """Phase at each code 0 to 255 over its last whole period, and how far it moved from the
+    period before.
+
+    Each code is held until two successive periods agree within AGREEMENT_DEG, so that a phase
+    read before the bank has settled (a plate still pumping after its switch opened) fails the
+    bench instead of passing as a step.
+    """
     windows = code_windows(data)
     if [code for code, _, _ in windows] != list(range(256)):
         raise ValueError("the sweep does not step through codes 0 to 255 in order")
     time = data["time"]
-    phases = []
+    last, before = [], []
     for _, start, stop in windows:
-        begin = stop - (periods + 0.05) / FREQUENCY
-        if begin < start:
-            raise ValueError("a code window is shorter than the measuring window")
-        inside = (time >= begin) & (time <= stop)
-        phases.append(iq_phase(time[inside], data["loi"][inside], data["loq"][inside], FREQUENCY))
-    return unwrap(phases)
+        if stop - 2 / FREQUENCY < start:
+            raise ValueError("a code is held for less than two periods")
+        last.append(phase_before(time, data["loi"], data["loq"], FREQUENCY, stop))
+        before.append(phase_before(time, data["loi"], data["loq"], FREQUENCY, stop - 1 / FREQUENCY))
+    last, before = unwrap(last), unwrap(before)
+    moved = np.abs((last - before + 180) % 360 - 180)
+    return last, float(moved.max()), int(moved.argmax())
 
 
 def figures(phases):
@@ -61,10 +69,16 @@ def figures(phases):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     data = load_wrdata(folder / "dtc_sweep.txt", ["loi", "loq"] + BITS)
-    phases = sweep_phases(data)
+    phases, moved, code = sweep_phases(data)
     np.savetxt(folder / "dtc_phases.txt", phases, fmt="%.4f")
+    print(f"window_disagreement_deg = {moved:.4f}")
+    if moved > AGREEMENT_DEG:
+        print(f"dtc: code {code} moved {moved:.3f} deg between its last two periods, so it was "
+              "read before it settled", file=sys.stderr)
+        return 1
     for name, value in figures(phases).items():
         print(f"{name} = {value:.4f}")
+    return 0
 
 
 if __name__ == "__main__":

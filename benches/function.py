@@ -1,6 +1,5 @@
 """Whole DECAL from enable: the search logic in Icarus calibrates the transistors, then detection."""
 
-import os
 import sys
 
 import numpy as np
@@ -10,25 +9,9 @@ from decal import detection, spice
 EN_RISE = 40e-9
 DETECT_START = 1.40e-6      # DONE is due 1.31 us after EN at 32 MHz
 
-# One run costs about 42 CPU minutes, so CI runs it at tt alone; `make function-corners`
-# sets FUNCTION_CORNERS=all to run the others.
-CI_CORNERS = ("tt",)
-
 
 def main():
     context = spice.signoff_context()
-
-    # This is the longest run of the sign-off by far, so it takes priority over the others
-    # where the user may raise it, to keep it from ending alone after all the rest.
-    try:
-        os.nice(-10)
-    except PermissionError:
-        pass
-
-    if context["corner"] not in CI_CORNERS and os.environ.get("FUNCTION_CORNERS") != "all":
-        raise spice.SimulationError(
-            f"not run at {context['corner']} here: the whole-circuit run is held at tt in CI "
-            "for its CPU time (make function-corners runs the other corners)")
     result = detection.run_detection(context, logic=True, start=DETECT_START, en_rise=EN_RISE,
                                      name="function")
     waves = result["waves"]

@@ -14,6 +14,8 @@ def main():
     print(f"center_code = {result['center']}")
     print(f"center_phase_deg = {result['center_phase_deg']:.3f}")
     print(f"settled_code = {result['code']}")
+    print(f"windows = {result['windows']}")
+    print(f"offset_from_gates_codes = {result['code'] - result['center']}")
     print(f"flips = {result['flips']}")
     print(f"phase_error_deg = {abs(result['phase_deg'] - 90):.3f}")
     return 0

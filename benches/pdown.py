@@ -43,6 +43,7 @@ Xlogic clk_sys rst_n en dec code7 code6 code5 code4 code3 code2 code1 code0
 
 Xdut clk strobe en_dtc en_pd en_comp en_rx cal code0 code1 code2 code3 code4 code5 code6 code7 dec
 + xa xt xo ant vip vin vqp vqn vdd 0 decal
+{testbench.output_loads()}
 
 * PA at 0 dBm in off mode, antenna at |Gamma| 0.7
 Xpa sp sn amp pa

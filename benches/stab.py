@@ -3,7 +3,7 @@
 import re
 import sys
 
-from decal import spice
+from decal import spice, testbench
 
 # loop breaks: cell, feedback lines whose output-side node moves to the probe, that node
 BREAKS = {
@@ -67,6 +67,7 @@ Xtip ifip vip en vdd 0 brkt tia_open
 Xtin ifin vin en vdd 0 tia
 Xtqp ifqp vqp en vdd 0 tia
 Xtqn ifqn vqn en vdd 0 tia
+{testbench.output_loads()}
 Rloi loi 0 50
 Rloib loib 0 50
 Rloq loq 0 50

@@ -4,7 +4,7 @@ DECAL receive path start-up from either rail
 
 * supplies and enable
 Vdd vdd 0 {vdd}
-Ven en 0 pulse(0 {vdd} 5n 100p 100p 10u 20u)
+Ven en 0 dc {vdd} pulse(0 {vdd} 5n 100p 100p 10u 20u)
 Vamp amp 0 0
 
 * bridge with the PA idle
@@ -20,6 +20,10 @@ Xtip ifip vip en vdd 0 tia
 Xtin ifin vin en vdd 0 tia
 Xtqp ifqp vqp en vdd 0 tia
 Xtqn ifqn vqn en vdd 0 tia
+Cload_vip vip 0 0.5p
+Cload_vin vin 0 0.5p
+Cload_vqp vqp 0 0.5p
+Cload_vqn vqn 0 0.5p
 
 * LO held low, as the DTC leaves it while the clock is gated
 Rloi loi 0 50
@@ -39,6 +43,13 @@ Rloqb loqb 0 50
 set wr_singlescale
 let worst = 0
 let tenable = 5n
+let apart = 0
+set nodes = ( xgm.gi xgm.gq rfi rfq ifip ifin ifqp ifqn vip vin vqp vqn xmix.vb xmix.gi xmix.gqb )
+
+* the enabled operating point, which both rails must reach
+op
+set opplot = $curplot
+
 foreach rail 0 1
   alterparam start = $rail
   reset
@@ -46,7 +57,7 @@ foreach rail 0 1
   tran 0.2n 1.5u uic
   let band = 0.01*v(vdd)[0]
   let index = vector(length(time))
-  foreach node xgm.gi xgm.gq rfi rfq ifip ifin ifqp ifqn vip vin vqp vqn xmix.vb xmix.gi xmix.gqb
+  foreach node $nodes
     let wave = v($node)
     let final = wave[length(wave)-1]
     let outside = abs(wave - final) gt band
@@ -55,13 +66,25 @@ foreach rail 0 1
     if settle > worst
       let worst = settle
     end
+    let off = abs(final - {$opplot}.v($node))
+    if off > apart
+      let apart = off
+    end
   end
   let worst_ns = worst*1e9
   echo "rail $rail: worst so far $&worst_ns ns"
-  destroy all
 end
-let settle_ns = worst*1e9
-echo "settle_ns = $&settle_ns"
+
+* A node that ends away from the operating point from either rail (an open bias resistor, a
+* latch-up) has not started up, whatever its settling time.
+let apart_mv = apart*1e3
+echo "apart_from_op_mv = $&apart_mv"
+if apart > band
+  echo "error: a node ends $&apart_mv mV from the operating point"
+else
+  let settle_ns = worst*1e9
+  echo "settle_ns = $&settle_ns"
+end
 rusage all
 shell python3 -m decal.cputime probe ngspice_cpu.txt
 .endc

@@ -39,7 +39,7 @@ def test_longest_run_is_found_in_either_order(tmp_path):
         entry = cputime.bench_times(spec.parent)["dtc"]
         assert entry["max_s"] == 600.0
         assert entry["total_s"] == 660.0
-        assert entry["longest"] == ("b" if order == 0 else "a")
+        assert [run for run, _, _ in entry["runs"]] == ["a", "b"]
 
 
 def test_own_process_is_read_from_the_kernel():
@@ -60,7 +60,8 @@ def test_report_needs_run_folders(tmp_path, capsys):
     assert cputime.report(tmp_path) == 0
     out = capsys.readouterr().out
     assert "20.0" in out
-    assert "over the 15 min a run: decal function at tt: 20.0 min" in out
+    assert "over the 15 min a run: decal function tt: 20.0 min" in out
+    assert "function    tt" in out
 
 
 def test_record_reads_back(tmp_path):

@@ -1,7 +1,7 @@
 import pytest
 
-from decal.iqcal import (flips, ordered_decisions, plan, previous_trial, pwl, schedule_of, search,
-                         settled_code)
+from decal.iqcal import (centre_window, crossing, flips, ordered_decisions, plan, previous_trial, pwl,
+                         schedule_of, search, settled_code, visited_flips)
 
 
 def test_previous_trial():
@@ -106,3 +106,64 @@ def test_jump_unlike_its_twin_adds_two_flips():
 
 def test_pwl_ramps_only_at_changes():
     assert pwl([(0.0, 0), (1e-9, 0), (2e-9, 1)], 1.2) == "0 0.0 2.00000e-09 0.0 2.10000e-09 1.2"
+
+
+def linear_comparator(cross, mv_per_code=6.0, flipped=()):
+    """A decide_window stand-in: vxn - vx falls through zero at code CROSS, with DEC = 1 below.
+
+    Codes in FLIPPED decide the other way, as a non-monotonic step would make them.
+    """
+    calls = []
+
+    def decide_window(center, first):
+        calls.append(center)
+        results = []
+        for entering, code, kind in plan(center, jump=first):
+            value = 1e-3 * mv_per_code * (cross - code)
+            dec = int(value > 0) ^ int(code in flipped)
+            results.append({"code": code, "from": entering, "kind": kind, "dec": dec,
+                            "vxn_minus_vx": value})
+        return results
+
+    return decide_window, calls
+
+
+def test_window_moves_onto_a_crossing_outside_it():
+    decide_window, calls = linear_comparator(cross=112.5)
+    windows = centre_window(decide_window, 100)
+    assert calls[0] == 100
+    assert len(calls) == 2
+    assert abs(calls[1] - 112.5) <= 1
+    last = {r["code"]: r["dec"] for r in windows[-1] if r["kind"] == "search"}
+    assert settled_code(last) == 112
+    assert visited_flips(windows) == 1
+
+
+def test_window_stays_when_the_crossing_is_inside():
+    decide_window, calls = linear_comparator(cross=100.5)
+    windows = centre_window(decide_window, 100)
+    assert calls == [100]
+    assert visited_flips(windows) == 1
+
+
+def test_window_moves_at_most_twice():
+    decide_window, calls = linear_comparator(cross=180.5, mv_per_code=0.0)
+    windows = centre_window(decide_window, 100)
+    assert len(calls) == 3
+    assert visited_flips(windows) == 0
+
+
+def test_crossing_from_a_window_below_it():
+    decide_window, _ = linear_comparator(cross=90.0)
+    assert crossing(decide_window(100, False)) == pytest.approx(90.0)
+
+
+def test_small_backward_step_counts_three_flips():
+    # decisions 1, 1, 0, 1, 0, 0 at codes 98 to 103: a moved window holding only 101 to 105
+    # would see one change, but every code visited counts
+    decide_window, _ = linear_comparator(cross=101.5, flipped={100})
+    first = decide_window(100, False)
+    second = decide_window(103, False)
+    codes = {r["code"]: r["dec"] for r in first + second}
+    assert [codes[c] for c in range(98, 104)] == [1, 1, 0, 1, 0, 0]
+    assert visited_flips([first, second]) == 3

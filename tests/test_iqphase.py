@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from decal.iqphase import iq_phase, unwrap
+from decal.iqphase import iq_phase, phase_before, unwrap
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -81,3 +81,21 @@ def test_garbled_input_raises():
         iq_phase(time[::-1], loi, loi, FREQUENCY)
     with pytest.raises(ValueError):
         iq_phase(time, loi, np.full_like(loi, 0.6), FREQUENCY)
+
+
+def test_whole_periods_from_sparse_timepoints():
+    # timepoints 23 ps apart never span a whole period exactly, so a slice cut from them
+    # would be just short of one
+    time = np.arange(0, 6 * PERIOD, 23e-12)
+    loi, loq = square(time, 0), square(time, 60.0)
+    stop = time[-1] - 0.3 * PERIOD
+    assert phase_before(time, loi, loq, FREQUENCY, stop) == pytest.approx(60.0, abs=1.0)
+    assert phase_before(time, loi, loq, FREQUENCY, stop, periods=3) == pytest.approx(60.0, abs=1.0)
+
+
+def test_window_outside_the_waveforms_raises():
+    time, loi, loq = waveforms(30.0, periods=2)
+    with pytest.raises(ValueError):
+        phase_before(time, loi, loq, FREQUENCY, time[-1], periods=3)
+    with pytest.raises(ValueError):
+        phase_before(time, loi, loq, FREQUENCY, time[-1], periods=1.5)

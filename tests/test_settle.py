@@ -116,3 +116,30 @@ def test_period_average_removes_the_ripple():
 def test_period_average_of_a_short_waveform_fails():
     with pytest.raises(settle.SettleError):
         settle.period_average([0, 1e-10, 2e-10], [0, 1, 0], 1 / 2.4e9)
+
+
+def single_pole_state(settles_ns):
+    """A 55 ns state whose final-value window is its last 15 ns, so it starts 40 ns after the
+    step, holding a single-pole step that enters the 1% band SETTLES_NS after it."""
+    tau = settles_ns * 1e-9 / math.log(100)
+    return exponential(tau, start=10e-9, stop=65e-9, points=6001)
+
+
+def test_single_pole_step_inside_the_row():
+    time, value = single_pole_state(39.0)
+    found = settle.settling_time(time, value, 10e-9, 65e-9, band=0.01, tail=15 / 55)
+    assert found == pytest.approx(39e-9, abs=0.3e-9)
+
+
+def test_single_pole_step_beyond_the_row():
+    # still outside the band once the final-value window has begun, so it cannot pass
+    time, value = single_pole_state(41.0)
+    with pytest.raises(settle.SettleError):
+        settle.settling_time(time, value, 10e-9, 65e-9, band=0.01, tail=15 / 55)
+
+
+def test_drifting_final_value_fails():
+    time = np.linspace(0, 100e-9, 2001)
+    value = 0.5 + 1e6 * time
+    with pytest.raises(settle.SettleError):
+        settle.final_value(time, value, 10e-9, 100e-9, band=0.01)

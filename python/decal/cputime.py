@@ -61,17 +61,17 @@ def run_seconds(folder):
 
 
 def bench_times(spec_folder):
-    """Per bench: runs, ngspice runs without a record, total and largest CPU seconds."""
+    """Per bench: its runs as (name, seconds, unrecorded ngspice runs), total and largest."""
     result = {}
     for bench in sorted(p for p in pathlib.Path(spec_folder).iterdir() if p.is_dir()):
-        runs = sorted(p for p in bench.iterdir() if p.is_dir())
-        times = [run_seconds(run) for run in runs]
+        runs = []
+        for run in sorted(p for p in bench.iterdir() if p.is_dir()):
+            seconds, missing, _ = run_seconds(run)
+            runs.append((run.name, seconds, missing))
         result[bench.name] = {
-            "runs": len(runs),
-            "unrecorded": sum(missing for _, missing, _ in times),
-            "total_s": sum(seconds for seconds, _, _ in times),
-            "max_s": max((seconds for seconds, _, _ in times), default=0.0),
-            "longest": max(zip(times, runs), key=lambda pair: pair[0][0])[1].name if runs else "-",
+            "runs": runs,
+            "total_s": sum(seconds for _, seconds, _ in runs),
+            "max_s": max((seconds for _, seconds, _ in runs), default=0.0),
         }
     return result
 
@@ -85,20 +85,25 @@ def report(root):
     over = []
     for spec_folder in spec_folders:
         label = spec_folder.parent.relative_to(root)
-        print(f"{label}: ngspice CPU (user + system) by bench, one thread a run")
-        print(f"{'bench':<12}{'runs':>6}{'total min':>12}{'longest min':>14}  longest at")
-        for name, entry in bench_times(spec_folder).items():
-            line = (f"{name:<12}{entry['runs']:>6}{entry['total_s'] / 60:>12.1f}"
-                    f"{entry['max_s'] / 60:>14.1f}  {entry['longest']}")
-            if entry["unrecorded"]:
-                line += f"  ({entry['unrecorded']} ngspice runs recorded no time)"
-            print(line)
+        print(f"{label}: ngspice CPU (user + system) of each run, one thread a run")
+        print(f"{'bench':<12}{'run':<24}{'CPU min':>10}")
+        benches = bench_times(spec_folder)
+        for name, entry in benches.items():
+            for run, seconds, missing in entry["runs"]:
+                line = f"{name:<12}{run:<24}{seconds / 60:>10.1f}"
+                if missing:
+                    line += f"  ({missing} ngspice runs recorded no time)"
+                if seconds > RUN_BUDGET_MIN * 60:
+                    line += f"  over {RUN_BUDGET_MIN} min"
+                    over.append(f"{label} {name} {run}: {seconds / 60:.1f} min")
+                print(line)
+        print(f"{'bench':<12}{'runs':>6}{'total min':>12}{'longest min':>14}")
+        for name, entry in benches.items():
+            print(f"{name:<12}{len(entry['runs']):>6}{entry['total_s'] / 60:>12.1f}{entry['max_s'] / 60:>14.1f}")
             grand += entry["total_s"]
-            if entry["max_s"] > RUN_BUDGET_MIN * 60:
-                over.append(f"{label} {name} at {entry['longest']}: {entry['max_s'] / 60:.1f} min")
     minutes = grand / 60
     print(f"total ngspice CPU: {minutes:.1f} min against a budget of {TOTAL_BUDGET_MIN} min; "
-          f"at least {minutes / 8:.1f} min of wall time on eight cores, {minutes / 2:.1f} on two")
+          f"at least {minutes / 8:.1f} min of wall time on eight cores and {minutes / 2:.1f} on two")
     for entry in over:
         print(f"over the {RUN_BUDGET_MIN} min a run: {entry}")
     return 0

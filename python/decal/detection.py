@@ -27,13 +27,16 @@ def true_gammas():
     return {_state(load): loads.true_gamma(load) for load in loads.bench_loads()}
 
 
-def run_detection(context, code=None, logic=False, start=500e-9, en_rise=40e-9, name="detect"):
+# With a preset code the run starts from the enabled operating point and the LO starts at once.
+# The mixer gates recharge in a few ns, so the zero state begins after this lead.
+PRESET_LEAD = 40e-9
+
+
+def run_detection(context, code=None, logic=False, start=PRESET_LEAD, en_rise=40e-9, name="detect"):
     """Run the detection states and measure them. START is when the zero state begins."""
     plan = testbench.Plan(start=start)
     probes = ["v(done)", "v(dec)"] + [f"v(code{bit})" for bit in range(8)] if logic else []
-    # With a preset code the LO starts 100 ns before the zero state: the bias nodes settle
-    # without it at a fraction of the run time, and the mixer and TIAs follow within 40 ns.
-    clock_from = 0.0 if logic else start - 100e-9
+    clock_from = 0.0
     deck, saved = testbench.detection_deck(
         context, plan, bench_loads(), f"DECAL detection ({name})", code=code,
         logic_vvp=LOGIC_VVP if logic else None, en_rise=en_rise, probes=probes, clock_from=clock_from)
@@ -71,15 +74,20 @@ def measure(waves, plan, vdd):
 
     # Settling of I and Q after every step, to 1% of the CAL reference, judged on the
     # one-period average because the readout averages the LO ripple away.
+    # The final value comes from after the row's 40 ns, and the one-period average stops a
+    # period short of the next state, whose step it would otherwise smear into this one.
     band = SETTLE_BAND * abs(phasors["cal"] - phasors["zero"])
-    tail = testbench.WINDOW / plan.segment
+    if plan.segment - testbench.WINDOW < testbench.SETTLE - 1e-12:
+        raise ValueError("the final-value window starts before the settling row's 40 ns")
     settle_times = []
     for wave in (waves["vip"] - waves["vin"], waves["vqp"] - waves["vqn"]):
         grid, average = settle.period_average(time, wave, testbench.T_LO)
         for index in range(1, len(plan.states)):
+            begin = plan.begin(index)
+            stop = min(plan.end(index), grid[-1]) - testbench.T_LO
+            tail = (stop - begin - testbench.SETTLE) / (stop - begin)
             try:
-                settle_times.append(settle.settling_time(
-                    grid, average, plan.begin(index), min(plan.end(index), grid[-1]), band, tail=tail))
+                settle_times.append(settle.settling_time(grid, average, begin, stop, band, tail=tail))
             except settle.SettleError as error:
                 # A state that never settles is reported at its full length, which fails the row.
                 print(f"{plan.states[index]}: {error}", file=sys.stderr)

@@ -1,8 +1,10 @@
-"""IQ calibration on transistors: the comparator at preset codes around the settled one.
+"""IQ calibration on transistors: the comparator at preset codes around its own crossing.
 
-We find the code nearest 90 degrees from the IQ phase at the mixer gates at a few codes, then
-strobe the comparator at the five codes around it on the search logic's schedule, each entered
-from the code that the binary search tests just before it, and once more after a half-range jump.
+We find the code nearest 90 degrees from the IQ phase at the mixer gates, then strobe the
+comparator at five codes on the search logic's schedule, each entered from the code that the
+binary search tests just before it, and once more after a half-range jump. The window of codes
+moves onto the comparator's own crossing, at most twice, and flips are counted over every code
+visited.
 """
 
 import pathlib
@@ -10,7 +12,7 @@ import pathlib
 import numpy as np
 
 from decal import spice
-from decal.iqphase import iq_phase, unwrap
+from decal.iqphase import phase_before, unwrap
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -117,7 +119,7 @@ def ordered_decisions(results):
     return ordered
 
 
-def plan(center):
+def plan(center, jump=True):
     """Slots of (entering code, tested code, kind): the five codes around CENTER, and CENTER
     again after a half-range jump."""
     slots = []
@@ -126,8 +128,9 @@ def plan(center):
             raise ValueError(f"preset code {code} is out of range")
         previous = previous_trial(code)
         slots.append((0 if previous is None else previous, code, "search"))
-    jump = center - HALF_RANGE if center >= HALF_RANGE else center + HALF_RANGE
-    slots.append((jump, center, "jump"))
+    if jump:
+        start = center - HALF_RANGE if center >= HALF_RANGE else center + HALF_RANGE
+        slots.append((start, center, "jump"))
     return slots
 
 
@@ -197,12 +200,8 @@ def phases_at(context, codes, folder, name):
     deck = bench(context, schedule, stop, GATES, f"iqcal DTC phase at {len(codes)} codes", 2e-12, 10e-12)
     spice.run(deck, folder, name)
     data = spice.load_wrdata(pathlib.Path(folder) / "result.txt", ["gi", "gq"])
-    phases = []
-    for index in range(len(codes)):
-        end = start + (index + 1) * step
-        inside = (data["time"] >= end - 1.02 * PERIOD) & (data["time"] <= end)
-        phases.append(iq_phase(data["time"][inside], data["gi"][inside], data["gq"][inside], FREQUENCY))
-    return phases
+    return [phase_before(data["time"], data["gi"], data["gq"], FREQUENCY, start + (index + 1) * step)
+            for index in range(len(codes))]
 
 
 def nearest_code(context, folder):
@@ -226,12 +225,12 @@ def nearest_code(context, folder):
     raise spice.SimulationError(f"code nearest 90 degrees ({best}) is still at the edge of {codes}")
 
 
-def decide(context, center, folder):
+def decide(context, center, folder, jump=True, name="decide"):
     """Comparator decisions at the preset codes, strobed on the search schedule."""
-    slots = plan(center)
+    slots = plan(center, jump)
     steps, reads, stop = schedule_of(slots)
     deck = bench(context, steps, stop, DECISION_NODES, "iqcal comparator at preset codes", 20e-12, 50e-12)
-    spice.run(deck, folder, "decide")
+    spice.run(deck, folder, name)
     data = spice.load_wrdata(pathlib.Path(folder) / "result.txt", ["dec", "vx", "vxn"])
     if data["time"][-1] < reads[-1] - 1e-12:
         raise spice.SimulationError(f"decision run stopped at {data['time'][-1]:.4e} s")
@@ -248,21 +247,84 @@ def decide(context, center, folder):
     return results
 
 
-def calibrate(context, folder=None):
-    """Code nearest 90 degrees, the comparator's decisions around it, and the settled code."""
+def crossing(results):
+    """Where the comparator's decisions should change, in codes, from one window's results.
+
+    The pd difference is close to linear over a few codes, so a straight line through the
+    window's vxn - vx gives the crossing even when it lies outside the window. A fit with no
+    usable slope steps one window width the way the decisions point (DEC = 1 below 90 degrees).
+    """
+    search_results = [r for r in results if r["kind"] == "search"]
+    codes = np.array([r["code"] for r in search_results], dtype=float)
+    values = np.array([r["vxn_minus_vx"] for r in search_results])
+    decisions = [r["dec"] for r in search_results]
+    slope, offset = np.polyfit(codes, values, 1)
+    width = len(codes)
+    if slope != 0 and np.isfinite(slope):
+        estimate = -offset / slope
+        # the decisions say which side of the window the crossing is on
+        if all(decisions) and estimate > codes[-1] or not any(decisions) and estimate < codes[0]:
+            return float(estimate)
+        if any(decisions) and not all(decisions):
+            return float(estimate)
+    return float(codes[-1] + width / 2 if all(decisions) else codes[0] - width / 2)
+
+
+def visited_flips(windows):
+    """Flips over every code visited, in code order, with each jump beside its twin.
+
+    WINDOWS is a list of result lists. A code tested in two windows counts with each decision,
+    so a code that decides differently when visited again adds flips.
+    """
+    jumps, tested = {}, []
+    for results in windows:
+        jumps.update({r["code"]: r["dec"] for r in results if r["kind"] == "jump"})
+        tested += [r for r in results if r["kind"] == "search"]
+    merged = [{"code": code, "kind": "jump", "dec": dec} for code, dec in jumps.items()]
+    merged += sorted(tested, key=lambda r: r["code"])
+    return flips(ordered_decisions(merged))
+
+
+def centre_window(decide_window, center, moves=2):
+    """Decision windows, moved onto the comparator's crossing at most MOVES times.
+
+    DECIDE_WINDOW(center, first) returns the results of one window. Returns every window's
+    results in the order run.
+    """
+    windows = [decide_window(center, True)]
+    for _ in range(moves):
+        decisions = [r["dec"] for r in windows[-1] if r["kind"] == "search"]
+        if any(decisions) and not all(decisions):
+            break
+        center = int(round(crossing(windows[-1])))
+        center = min(max(center, 3), TOP - 2)
+        windows.append(decide_window(center, False))
+    return windows
+
+
+def calibrate(context, folder=None, jump=True):
+    """Code nearest 90 degrees, the comparator's decisions around its crossing, and the
+    settled code."""
     folder = pathlib.Path(folder or context["folder"]) / "iqcal"
     center, phases = nearest_code(context, folder)
-    results = decide(context, center, folder)
-    decisions = {r["code"]: r["dec"] for r in results if r["kind"] == "search"}
+
+    def decide_window(window_center, first):
+        return decide(context, window_center, folder, jump=jump and first,
+                      name=f"decide_{window_center}")
+
+    windows = centre_window(decide_window, center)
+    last = windows[-1]
+    decisions = {r["code"]: r["dec"] for r in last if r["kind"] == "search"}
     code = settled_code(decisions)
     if code not in phases:
         phases[code] = float(phases_at(context, [code], folder, "settled")[0])
+    results = [r for window in windows for r in window]
     return {"code": code, "phase_deg": float(phases[code]), "center": center,
             "center_phase_deg": float(phases[center]), "decisions": decisions,
-            "results": results, "flips": flips(ordered_decisions(results))}
+            "results": results, "windows": len(windows), "flips": visited_flips(windows)}
 
 
-def settle_code(context, folder=None):
-    """Settled code, its IQ phase at the mixer gates, and DEC at the five preset codes."""
-    result = calibrate(context, folder)
+def settle_code(context, folder=None, jump=True):
+    """Settled code, its IQ phase at the mixer gates, and DEC at the last window's codes."""
+    result = calibrate(context, folder, jump)
     return result["code"], result["phase_deg"], result["decisions"]

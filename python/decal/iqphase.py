@@ -45,6 +45,27 @@ def iq_phase(time, loi, loq, frequency):
     return 180.0 if lag <= -180 else float(lag)
 
 
+def phase_before(time, loi, loq, frequency, stop, periods=1):
+    """How far LOQ lags LOI over PERIODS whole periods that end at STOP.
+
+    The waveforms are interpolated onto the periods, so the window need not start or end on a
+    simulator timepoint. Sparse timepoints at a fast corner would otherwise leave a slice cut
+    from them just short of a whole period.
+    """
+    time = np.asarray(time, dtype=float)
+    if not periods >= 1 or int(periods) != periods:
+        raise ValueError(f"{periods} is not a whole number of periods")
+    start = stop - periods / frequency
+    if len(time) < 2 or start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is not inside the waveforms")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    if np.any(np.diff(grid) <= 0):
+        raise ValueError("time is not strictly increasing")
+    values = [np.interp(grid, time, np.asarray(wave, dtype=float)) for wave in (loi, loq)]
+    return iq_phase(grid, values[0], values[1], frequency)
+
+
 def unwrap(phases):
     """Phases along a sweep, unwrapped in degrees."""
     return np.degrees(np.unwrap(np.radians(np.asarray(phases, dtype=float))))

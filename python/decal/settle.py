@@ -19,23 +19,44 @@ def _checked(time, value):
     return time, value
 
 
-def final_value(time, value, start, stop, tail=0.2):
-    """Time-weighted mean over the last TAIL fraction of the window."""
-    time, value = _checked(time, value)
-    begin = stop - tail * (stop - start)
+def _mean(time, value, begin, stop):
     inside = (time > begin) & (time < stop)
-    if not np.any(inside):
-        raise SettleError("the tail of the window holds no sample")
     t = np.concatenate(([begin], time[inside], [stop]))
     v = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(stop, time, value)]))
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - begin))
 
 
+def final_value(time, value, start, stop, band, tail=0.2):
+    """Final value from the last TAIL fraction of the window, extrapolated to the end of the decay.
+
+    The tail is split into three equal parts. A single-pole decay moves each part's mean by a
+    constant ratio, so the rest of the decay follows as a geometric series. The plain mean of a
+    tail that starts just after the step would sit inside the band of a waveform that has not
+    settled, and the settling time would read short. A tail whose means still move by a quarter
+    band and do not shrink is drifting, and raises.
+    """
+    time, value = _checked(time, value)
+    begin = stop - tail * (stop - start)
+    if not np.any((time > begin) & (time < stop)):
+        raise SettleError("the tail of the window holds no sample")
+    width = (stop - begin) / 3
+    means = [_mean(time, value, begin + k * width, begin + (k + 1) * width) for k in range(3)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    if abs(second) <= 1e-3 * band:
+        return means[2]
+    ratio = second / first if first != 0 else np.inf
+    if 0 < ratio < 0.8:
+        return means[2] + second * ratio / (1 - ratio)
+    if abs(second) > band / 4:
+        raise SettleError("the final value is still drifting")
+    return float(np.mean(means))
+
+
 def settling_time(time, value, start, stop, band, tail=0.2):
     """Time from the step at START until VALUE stays within BAND of its final value.
 
-    The final value is the mean over the last TAIL of the window up to STOP. A waveform that is
-    still outside the band in that tail has not settled, and raises.
+    The final value comes from the last TAIL of the window up to STOP (see final_value). A
+    waveform that is still outside the band in that tail has not settled, and raises.
     """
     time, value = _checked(time, value)
     if not band > 0:
@@ -44,7 +65,7 @@ def settling_time(time, value, start, stop, band, tail=0.2):
         raise SettleError("the tail must be a fraction of the window")
     if not (time[0] <= start < stop <= time[-1]):
         raise SettleError(f"window {start:g} to {stop:g} is not inside the waveform")
-    final = final_value(time, value, start, stop, tail)
+    final = final_value(time, value, start, stop, band, tail)
     inside = (time >= start) & (time <= stop)
     t = time[inside]
     error = np.abs(value[inside] - final)

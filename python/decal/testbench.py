@@ -9,9 +9,11 @@ T_LO = 1 / F_LO
 T_SYS = 31.25e-9
 PA_DETECT = 0.49        # differential source amplitude for -6 dBm into a matched antenna
 PA_OFF_MODE = 0.977     # 0 dBm
-SEGMENT = 50e-9         # one detection state: 35 ns to settle, then the averaging window
 WINDOW = 36 * T_LO      # averaging window at the end of each state, whole LO periods
+SETTLE = 40e-9          # the settling row; the averaging window starts after it
+SEGMENT = SETTLE + WINDOW
 STATES = ["zero", "cal", "load_45", "load_135", "load_225", "load_315"]
+OUTPUT_LOAD = 0.5e-12   # the sampling input of the ADC on each TIA output
 
 
 @dataclass
@@ -74,6 +76,10 @@ def supplies_and_clock(vdd, clock_from=0.0):
         f"Vclk clk_src 0 pulse(0 {vdd} {clock_from:.6e} 50p 50p {high:.6e} {T_LO:.6e})",
         "Xclk_buf clk clk_src vdrv 0 sg13g2_buf_4",
     ])
+
+
+def output_loads():
+    return "\n".join(f"Cload_{node} {node} 0 {OUTPUT_LOAD:.3g}" for node in ("vip", "vin", "vqp", "vqn"))
 
 
 def driven(node, source_text):
@@ -144,9 +150,9 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
         for bit in range(8):
             level = vdd if (code >> bit) & 1 else 0
             lines.append(driven(f"code{bit}", f"dc {level}"))
-        on = f"pwl(0 0 {en_rise:.6e} 0 {en_rise + 2e-10:.6e} {vdd})"
-        lines.append(driven("en_dtc", on))
-        lines.append(driven("en_rx", on))
+        # enabled from the operating point, because start-up has its own row
+        lines.append(driven("en_dtc", f"dc {vdd}"))
+        lines.append(driven("en_rx", f"dc {vdd}"))
         lines += ["Ven_pd en_pd 0 0", "Ven_comp en_comp 0 0", "Vstrobe strobe 0 0"]
     else:
         cosim = (spice.ROOT / "benches" / "lib" / "search_cosim.spice").read_text()
@@ -162,6 +168,7 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     lines.append(driven("cal", pwl([(t, v * vdd) for t, v in cal])))
     lines.append("Xdut clk strobe en_dtc en_pd en_comp en_rx cal code0 code1 code2 code3 code4 code5"
                  " code6 code7 dec xa xt xo ant vip vin vqp vqn vdd 0 decal")
+    lines.append(output_loads())
     lines.append(network(plan, loads))
 
     saved = ["v(vip)", "v(vin)", "v(vqp)", "v(vqn)", "i(vdd)"] + list(probes)
