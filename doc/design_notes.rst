@@ -213,11 +213,13 @@ Comparator decision against the mixer gates under mismatch (open)
    mismatch adds to the comparator's offset. The window of five codes is the row's, so the
    offset itself has to shrink (matched LO taps, a larger comparator input pair).
 
-Code search window at ff_cold (open)
+Code search window at ff_cold
    The detect bench at ff_cold stopped in its code search with "window is shorter than one
-   period": the last LO period before each code step is cut from the simulator's own timepoints,
-   which are sparse at ff_cold, so the slice can fall just short of a whole period. The cut
-   should interpolate onto a whole period instead.
+   period": the last LO period before each code step was cut from the simulator's own
+   timepoints, which are sparse at ff_cold, so the slice could fall just short of a whole period.
+   The IQ phase is now taken over whole periods that end at a given time, with the waveforms
+   interpolated onto them (``decal.iqphase.phase_before``), in the iqcal bench and in the dtc
+   bench. A unit test cuts a window from timepoints 23 ps apart.
 
 Nominal run of the detect bench
    The CI run at commit dfc40ad printed no power_mw at nominal tt, so the detection power row
@@ -275,3 +277,56 @@ CPU time of a run
    and startup) end with a shell line that reads the same for their own ngspice process. Each run
    folder keeps the figures in ``ngspice_cpu.txt``, and ``make cputime`` adds them up. A dtc run
    at tt recorded 268.7 s against 269.1 s of elapsed time, with a core to itself.
+
+Benches and measurements
+------------------------
+
+Window of the IQ calibration
+   The five preset codes were centred on the code nearest 90 degrees at the mixer gates. Under
+   mismatch the comparator crossed more than two codes away in 3 of 8 samples, so the window
+   held no flip, and a bench that moved its window until it saw one would report one flip by
+   construction. The window now starts at the gates' code, and when its decisions are all alike
+   it moves onto the crossing that a straight line through its vxn - vx predicts, at most twice.
+   Flips are counted over every code visited, with each code as often as it was tested, so a
+   small backward step (decisions 1, 1, 0, 1, 0, 0) counts three. The bench prints how many
+   windows it took and the settled code's distance from the gates' code. The detect bench uses
+   the same procedure without the half-range jump.
+
+Settling measure
+   The final value was the mean of the state's last 15 ns, so a 50 ns state allowed at most
+   35 ns, and a single-pole step that settles in 39.1 ns read 34.3 ns, because the mean of a tail
+   that begins before the waveform has settled sits inside its band. States now last 40 ns plus
+   the 15 ns averaging window, and the final value is extrapolated from the tail's three thirds
+   as a geometric series, which is exact for a single pole. A tail whose thirds still move by a
+   quarter band without shrinking is reported as drifting. Unit tests step single poles that
+   enter the band at 39 and 41 ns: the first reads 39.0 ns, the second fails. The first
+   synthetic detection runs (below) showed that the one-period sliding average smeared the next
+   state's step into the end of the state, which the drift check read as drift, so settling is
+   now judged up to a period before the next state.
+
+Start-up check
+   The start-up bench only timed how long each node took to reach its own final value, so a gm
+   with its bias resistor opened, whose output ends at VDD from one rail and at 0 V from the
+   other, passed at 109 ns. The bench now computes the enabled operating point first and fails
+   when any node ends more than 1% of VDD from it, from either rail. In a hand run at tt on a copy
+   with the I half's bias resistor opened, the check failed with a node 1111 mV from the
+   operating point; the unchanged circuit ends 0.2 nV from it.
+
+Tests of the detection measurement
+   Five slips planted in a copy of ``detection.measure()`` (power doubled, zero and CAL swapped,
+   settling timed from the previous state, a band ten times wider, the worst pick forced to
+   zero) passed every test. The tests now build TIA waveforms backwards from the true Gamma of
+   each load through the readout's own equations, and check the detected Gamma, a known 5 degree
+   and 10% error on one load, the swap, settling of single-pole steps against the 1% band, and
+   the power over the load states.
+
+Detection from the enabled operating point
+   The detect bench spent 400 ns with the blocks starting up from EN before its LO began, about
+   3 CPU minutes a run, although start-up has its own row. Its preset-code runs now start from
+   the operating point with the DTC and receive path enabled, the LO starts at once, and the
+   zero state begins 40 ns later (the mixer gates' coupling recharges in a few ns).
+
+Sparse solver
+   ngspice here is built with KLU. Over the first 460 ns of the detect deck at tt the two solvers
+   took 184 and 178 s of CPU with the same 21,486 accepted timepoints, so the matrix solution is
+   not where the time goes; the device models are. The benches keep the default solver.
