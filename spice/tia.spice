@@ -6,14 +6,14 @@ XMenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * inverter
-XMp out in sp vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; gm/ID 12.5 at ss_cold, 94 uA at tt
-XMn out in sn vss sg13_lv_nmos w=4u l=0.5u ng=1 ; long for 15.8 dB loop gain at ss_cold
+XMp out in sp vdd sg13_lv_pmos w=15.2u l=0.5u ng=2 ; gm/ID 12.5 at ss_cold, 90 uA at tt
+XMn out in sn vss sg13_lv_nmos w=3.8u l=0.5u ng=1 ; long for 15.7 dB loop gain at ss_cold
 XMh sp enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; 10 mV drop at tt
 XMf sn en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 10 mV drop at tt
 
 * feedback
 XRf in out vss rppd w=1u l=46u b=0 ; 12 kohm IF gain
-XCf in out cap_cmim w=18u l=18u ; 0.49 pF, tau 5.9 ns
+XCf in out cap_cmim w=10u l=10u ; 0.15 pF, settles in 30 ns at ss_hot into 0.5 pF
 
 * estimated wiring
 Cwin in vss 5f

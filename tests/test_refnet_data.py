@@ -2,11 +2,14 @@
 
 import json
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-DATA = pathlib.Path(__file__).resolve().parents[1] / "python" / "decal" / "data"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DATA = ROOT / "python" / "decal" / "data"
 
 
 def load(path):
@@ -89,3 +92,18 @@ def test_active_or_nonreciprocal_fails(tmp_path, s21, s12):
     data["s_ant"][0][1] = s12
     with pytest.raises(AssertionError):
         check(*load(write(tmp_path, json.dumps(data))))
+
+
+def test_typical_data_matches_the_netlist(tmp_path):
+    # No skip when ngspice or the kit is missing: stale data must never pass unnoticed.
+    out = tmp_path / "refnet_tt.json"
+    done = subprocess.run([sys.executable, "-m", "decal.refnet_ac", "--corner", "tt", "--folder", str(tmp_path),
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr[-2000:]
+    committed = json.loads((DATA / "refnet_tt.json").read_text())
+    rerun = json.loads(out.read_text())
+    assert rerun["generated_by"] == committed["generated_by"]
+    gamma, s = load(DATA / "refnet_tt.json")
+    gamma_rerun, s_rerun = load(out)
+    assert abs(gamma_rerun - gamma) < 1e-4
+    assert np.abs(s_rerun - s).max() < 1e-4
