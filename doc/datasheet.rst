@@ -47,12 +47,14 @@ Ports
 Operation
 ---------
 
-A rising EN powers the DTC, phase detector, comparator, gm stage, mixers and TIAs. After eight
-CLK_SYS periods the search logic tries one DTC bit every four periods from the MSB down: it sets
-the trial code, strobes the comparator three periods later, and keeps the bit when DEC is 1 (Q
-lags I by less than 90 degrees). After the LSB the phase detector and comparator power down,
-CODE holds and DONE rises, 1.34 us after EN. While EN is low only the EN synchroniser toggles,
-and S_ANT stays closed, so the PA and receiver keep the antenna.
+A rising EN powers the DTC, phase detector, comparator, gm stage, mixers and TIAs, and sets the
+MSB trial code. After four CLK_SYS periods the search logic decides one DTC bit every three
+periods from the MSB down: it strobes the comparator for the last half period of the bit, and on
+the edge that ends the bit it keeps the bit when DEC is 1 (Q lags I by less than 90 degrees) and
+sets the next trial code. After the LSB the phase detector and comparator power down, CODE holds
+and DONE rises, 0.95 us after EN at 32 MHz. EN low clears DONE and the search at once, so a low
+pulse of any length restarts the search from the MSB. While EN is low only the EN synchroniser
+toggles, and S_ANT stays closed, so the PA and receiver keep the antenna.
 
 A measurement takes three captures, each the mean of I and Q over whole LO periods once the TIAs
 have settled: the PA off (V0), CAL = 1 (Vcal), and the antenna (V). With V = I - jQ,

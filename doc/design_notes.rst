@@ -38,6 +38,19 @@ Unknown-output check in Icarus
    ``$isunknown`` returned true on outputs that were all known in Icarus 13. The logic test checks
    the reduction XOR against ``1'bx`` instead.
 
+Short EN pulses
+   The enables followed the raw EN, but the sequence saw EN only through its two-flop
+   synchroniser. A low pulse shorter than two clocks switched the DTC and phase detector off and
+   on unseen, so the next bit was decided on a disturbed pd, and a 40 ns pulse after DONE gave a
+   false DONE for a clock and then a CODE that moved (RV-17). EN low (or RST_N) now clears both
+   synchroniser flops asynchronously, and the synchroniser's output is the asynchronous reset of
+   the whole sequence, released on the second clock edge after EN rises. Any low pulse therefore
+   clears DONE and CODE and restarts the search from the MSB. The Icarus test drops EN for 20 ns
+   inside a bit and for 40 ns and 2 ns after DONE, and checks each restart, that DONE follows
+   eight strobes of one search and that CODE moves only after a strobe (57 checks pass). Note
+   that Icarus treats the clear as an edge, so a reset asserted while EN is already low takes
+   effect at the next clock edge, and the test reads the reset state after one.
+
 d_cosim path
    The co-simulation first ran with no ports ("co-simulator input counts 4/0"), because the Icarus
    image path held an unsubstituted ``$ROOT`` in the included wrapper. Benches that write their own
@@ -141,6 +154,55 @@ Comparator speed
    With a 4/0.5 um input pair the decision took 4.33 ns at ss_cold, close to the 5 ns budget. An
    8/0.25 um pair of the same area (so the same threshold mismatch) decides in 3.13 ns.
 
+Phase detector settling within a bit
+   We first kept the two-clock bit with STROBE rising 1.5 clocks (47 ns) after the code, and cut
+   the ladder to 9.2 kohm and 0.25 pF with a 37 kohm second section. At ss_hot the outputs then
+   sat at 0.91 V of 1.08 V at 90 degrees and settled with about 12 ns instead of 5 ns, and the
+   residue 47 ns after the 145 degree step was 2.8 degrees (a scratch copy of ``pd_settle`` at
+   ss_hot). The 0.5 um NMOS stacks of the XOR gates could not pull the 4.8 GHz pulses down, and
+   their output resistance added to the small first resistor. With 1 um NMOS stacks the outputs
+   sat near 0.36 V at ss_hot and settled as the ladder predicts, but the ripple at ff_cold was then
+   0.089 degrees against 0.05. A bit now lasts three clocks, with STROBE 2.5 clocks after the code,
+   and both resistors are 1.7 times larger (20 and 56 kohm). DONE comes 0.95 us after EN, because
+   the wait after EN is four clocks instead of eight. With the 1.5/0.2 um XOR devices of the next
+   note the outputs sit at 0.19 to 0.25 V, which suits the comparator's PMOS pair.
+
+   ======== ============ ========== ========== ============ ===========
+   corner   residue deg  ripple deg offset deg slope mV/deg LO load fF
+   ======== ============ ========== ========== ============ ===========
+   ss_hot   0.0052       0.0053     0.021      15.3         24.0
+   tt       0.0007       0.011      0.002      13.1         25.9
+   ff_cold  0.00003      0.021      0.068      15.2         27.3
+   ======== ============ ========== ========== ============ ===========
+
+   The residue is taken at STROBE, 78 ns after a step from 0 to 145 degrees, and the ripple over
+   72 periods starting 90 ns after the step to 90 degrees. The first ripple window began 70 ns
+   after that step and read 0.044 degrees at ss_hot, most of it the tail of the step rather than
+   ripple (``python -m decal.blocks pd_settle --corner C``).
+
+Phase detector offset under mismatch
+   Our first Monte-Carlo deck drove the four LO lines through kit buffers and took the true phase
+   from LOI and LOQ alone. It read about 1 degree of pd offset in single samples, but most of it
+   was the buffers' own skew between LOI and LOIB, which the pd averages and the reference did
+   not see. With ideal LO edges, eight samples at tt gave 6.2 mV of sigma (0.37 degrees at
+   16.7 mV per degree) with 4 um taps and 1/0.13 um XOR devices. Wider devices (6 um taps, 2 um
+   XOR devices) left the three largest samples where they were (10.3, -8.6 and 10.7 mV against
+   10.5, -6.7 and 10.4 mV), because the kit draws 2 nm of length mismatch for every device
+   whatever its width, which is 1.5% of a 0.13 um gate. XOR devices of 1.5/0.2 um cut the same
+   three samples to 5.6, -2.5 and 6.7 mV, and all eight samples now give 3.8 mV of sigma, or
+   0.29 degrees at 13.1 mV per degree. The 6 um taps load each LO line with 24 to 27 fF, against
+   8.7 fF in the first cut, and the pd draws 0.65 mA at tt while it is on.
+
+Comparator input pair
+   A 16/0.35 um input pair took 1.83 mV of offset sigma (20 samples at tt, 0.6 V common mode,
+   against 2.54 mV for the first cut's 8/0.25 um pair), but decided in 5.73 ns at ss_cold with
+   inputs at VDD/2, where the PMOS pair sits below threshold (``comp_decide``). A larger tail and
+   latch made it slower still, because they add capacitance to the nodes that the pair charges.
+   The pair is now 12/0.25 um with a 6 um tail and 2 um strobe gating, which decides in 4.87 ns
+   at ss_cold with 2.20 mV of sigma (10 samples), 0.17 degrees at the pd's slope at tt. The
+   latch and its 0.13 um devices hold the rest, so a larger pair buys little. The samples were
+   taken at 0.6 V of common mode, and the pd now delivers about 0.25 V at tt.
+
 Bench cost
 ----------
 
@@ -212,6 +274,13 @@ Comparator decision against the mixer gates under mismatch (open)
    degrees: the pd taps and the mixer gates see the LO through different loads, and their
    mismatch adds to the comparator's offset. The window of five codes is the row's, so the
    offset itself has to shrink (matched LO taps, a larger comparator input pair).
+
+   The block Monte-Carlo runs put the pd's own offset at 0.29 degrees sigma and the comparator's
+   at 0.17 degrees, 1.0 degree at 3 sigma together (root sum of squares), so they explain only
+   part of a two-code miss, and the margin to 1.2 degrees is small. No iqcal run with samples has been made on them yet. The pd averages LOI
+   with LOIB and LOQ with LOQB, while the bench takes the gates' phase from gi and gq alone, so a
+   skew between the DTC's complementary outputs also moves the crossing away from the gates. Kit
+   buffers alone gave about 1 degree of it in our first Monte-Carlo deck.
 
 Code search window at ff_cold
    The detect bench at ff_cold stopped in its code search with "window is shorter than one

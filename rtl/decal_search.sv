@@ -1,9 +1,11 @@
 `timescale 1ns/1ps
 
 // Binary search that sets the DTC code for 90 degrees between LOQ and LOI.
-// A rising EN powers the blocks up and waits 8 clocks, then each bit from the MSB takes 4 clocks.
-// The trial code goes out on an edge, STROBE fires 3 clocks later and DEC = 1 one clock after that
-// keeps the bit. After the LSB the phase detector and comparator power down and DONE rises.
+// A rising EN powers the blocks up with the MSB trial code and waits 4 clocks, then each bit from
+// the MSB takes 3 clocks: STROBE is high for the last half clock of the bit, and on the edge that
+// ends it DEC = 1 keeps the bit and the next trial code goes out.
+// After the LSB the phase detector and comparator power down and DONE rises. EN low clears the
+// whole sequence at once, so any low pulse on EN restarts the search from the MSB.
 module decal_search (
     input  logic       clk_sys,
     input  logic       rst_n,
@@ -23,10 +25,15 @@ module decal_search (
     localparam logic [1:0] SEARCH = 2'd2;
     localparam logic [1:0] HOLD = 2'd3;
 
+    localparam logic [2:0] SETTLE_LAST = 3'd3;
+
+    logic       armed_n;
     logic       en_meta;
     logic       en_sync;
     logic [1:0] state;
     logic [2:0] count;
+    logic [1:0] phase;
+    logic       last_clock;
     logic [2:0] bit_index;
     logic       running;
     logic       calibrating;
@@ -36,12 +43,16 @@ module decal_search (
     logic [7:0] kept;
 
     // EN synchroniser on the free-running clock
-    always_ff @(posedge clk_sys or negedge rst_n) begin
-        if (!rst_n) begin
+    // EN low clears it at once and a rising EN is seen two clocks later, so en_sync serves as
+    // the search's reset, asserted asynchronously and released on a clock edge.
+    assign armed_n = rst_n & en;
+
+    always_ff @(posedge clk_sys or negedge armed_n) begin
+        if (!armed_n) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
         end else begin
-            en_meta <= en;
+            en_meta <= 1'b1;
             en_sync <= en_meta;
         end
     end
@@ -57,48 +68,41 @@ module decal_search (
     assign kept = dec ? code : (code & ~(8'd1 << bit_index));
 
     // search sequence
-    always_ff @(posedge clk_gated or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_gated or negedge en_sync) begin
+        if (!en_sync) begin
             state       <= IDLE;
             count       <= 3'd0;
+            phase       <= 2'd0;
+            last_clock  <= 1'b0;
             bit_index   <= 3'd7;
             code        <= 8'd0;
             running     <= 1'b0;
             calibrating <= 1'b0;
-            strobe_reg  <= 1'b0;
-            done_reg    <= 1'b0;
-        end else if (!en_sync) begin
-            state       <= IDLE;
-            running     <= 1'b0;
-            calibrating <= 1'b0;
-            strobe_reg  <= 1'b0;
             done_reg    <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     state       <= SETTLE;
                     count       <= 3'd0;
-                    code        <= 8'd0;
+                    bit_index   <= 3'd7;
+                    code        <= 8'h80;
                     running     <= 1'b1;
                     calibrating <= 1'b1;
                 end
 
                 SETTLE: begin
                     count <= count + 3'd1;
-                    if (count == 3'd7) begin
-                        state     <= SEARCH;
-                        count     <= 3'd0;
-                        bit_index <= 3'd7;
-                        code      <= 8'h80;
+                    if (count == SETTLE_LAST) begin
+                        state      <= SEARCH;
+                        phase      <= 2'd0;
+                        last_clock <= 1'b0;
                     end
                 end
 
                 SEARCH: begin
-                    count <= count + 3'd1;
-                    if (count == 3'd2) strobe_reg <= 1'b1;
-                    if (count == 3'd3) begin
-                        strobe_reg <= 1'b0;
-                        count      <= 3'd0;
+                    phase      <= last_clock ? 2'd0 : phase + 2'd1;
+                    last_clock <= (phase == 2'd1);
+                    if (last_clock) begin
                         if (bit_index == 3'd0) begin
                             state       <= HOLD;
                             code        <= kept;
@@ -116,13 +120,21 @@ module decal_search (
         end
     end
 
-    // Gate the enables with the raw EN, so that the IP powers down as soon as EN falls,
-    // two clocks before the synchroniser lets the sequence return to idle.
+    // STROBE in the last half clock of each bit
+    // It rises on the falling edge, so the phase detector gets 2.5 clocks to settle after a code
+    // change and the comparator half a clock to decide. It falls with last_clock on the edge
+    // that samples DEC, because the SR latch holds DEC through the comparator's reset.
+    always_ff @(negedge clk_gated or negedge en_sync) begin
+        if (!en_sync) strobe_reg <= 1'b0;
+        else strobe_reg <= (state == SEARCH) && last_clock;
+    end
+
+    // Gate the enables with the raw EN, so that the IP powers down as soon as EN falls
     assign en_dtc  = en & running;
     assign en_rx   = en & running;
     assign en_pd   = en & calibrating;
     assign en_comp = en & calibrating;
-    assign strobe  = en & strobe_reg;
+    assign strobe  = en & strobe_reg & last_clock;
     assign done    = en & done_reg;
 
 endmodule

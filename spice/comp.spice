@@ -2,15 +2,15 @@
 .subckt comp inp inn clk en dec vdd vss
 
 * strobe gated by enable, low while deciding
-XMng1 nb clk ng vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMng2 ng en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMng1 nb clk ng vss sg13_lv_nmos w=2u l=0.13u ng=1  $ 2 um, turns the tail on within the decision budget
+XMng2 ng en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMpg1 nb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMpg2 nb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input pair and tail
-XMt tail nb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMi1 x1 inp tail vdd sg13_lv_pmos w=8u l=0.25u ng=1  $ 2 um2 for 2.2 mV sigma of pair offset, short for speed at ss_cold
-XMi2 x2 inn tail vdd sg13_lv_pmos w=8u l=0.25u ng=1
+XMt tail nb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+XMi1 x1 inp tail vdd sg13_lv_pmos w=12u l=0.25u ng=1  $ 3 um2, as large as the 5 ns decision at ss_cold allows
+XMi2 x2 inn tail vdd sg13_lv_pmos w=12u l=0.25u ng=1
 
 * regenerative latch
 XMl1 outn outp x1 vdd sg13_lv_pmos w=2u l=0.13u ng=1

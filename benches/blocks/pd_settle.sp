@@ -1,10 +1,11 @@
-DECAL phase detector offset, ripple, settling, LO load and power-down
+DECAL phase detector residue after the largest code step, ripple, offset, LO load and power-down
 .option num_threads=1
 
 .param period=416.667p
 .param tjump=20n
-.param tstep=160n
-.param toff=220n
+.param t90=150n
+.param t95=270n
+.param toff=350n
 
 * supplies, the LO drivers on their own supply
 Vdd vdd 0 {vdd}
@@ -16,11 +17,13 @@ Vci ci0 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 Bci ci 0 v = time < toff ? v(ci0) : 0
 Bcib cib 0 v = {vdd} - v(ci)
 
-* Q in phase with I, then 90 degrees behind from tjump, then 95 degrees from tstep
+* Q in phase with I, then 145 degrees behind from tjump (code 0 to the MSB trial at ss_hot),
+* then 90 and 95 degrees
 Vq0 q0 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
+Vq145 q145 0 pulse(0 {vdd} {period*145/360} 50p 50p {period/2-50p} {period})
 Vq90 q90 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})
 Vq95 q95 0 pulse(0 {vdd} {period*95/360} 50p 50p {period/2-50p} {period})
-Bcq cq 0 v = time < tjump ? v(q0) : (time < tstep ? v(q90) : (time < toff ? v(q95) : 0))
+Bcq cq 0 v = time < tjump ? v(q0) : (time < t90 ? v(q145) : (time < t95 ? v(q90) : (time < toff ? v(q95) : 0)))
 Bcqb cqb 0 v = {vdd} - v(cq)
 
 * kit buffers, mixer input and wire on each line
@@ -41,34 +44,41 @@ Vsqb bqb loqb 0
 
 Xpd loi loib loq loqb en vx vxn vdd 0 pd
 
-* the comparator's input pair as the pd's load
-Cin vx 0 5f
-Cinn vxn 0 5f
+* the comparator in reset as the pd's load, on its own supply so that it stays out of i(vdd)
+Vcmp vcmp 0 {vdd}
+Vst strobe 0 0
+Xcomp vxn vx strobe en dec vcmp 0 comp
 
 .control
 save v(vdd) v(vx) v(vxn) v(loi) v(loq) i(vsi) i(vsib) i(vsq) i(vsqb) i(vdd)
-tran 5p 255n
+tran 5p 385n 0 5p
 linearize v(vdd) v(vx) v(vxn) v(loi) v(loq) i(vsi) i(vsib) i(vsq) i(vsqb) i(vdd)
 let vh = v(vdd)[0]
 let tper = 416.667e-12
 let diff = v(vxn) - v(vx)
 let phase = 2*pi*2.4e9*time
 
-* 72 periods (30 ns) settled at 90 and at 95 degrees
-let w90 = (time ge 130n)*(time lt 130n + 72*tper)
-let w95 = (time ge 190n)*(time lt 190n + 72*tper)
+* 72 periods (30 ns) settled at 145, 90 and 95 degrees
+let w145 = (time ge 120n)*(time lt 120n + 72*tper)
+let w90 = (time ge 240n)*(time lt 240n + 72*tper)
+let w95 = (time ge 320n)*(time lt 320n + 72*tper)
+let n145 = mean(w145)
 let n90 = mean(w90)
 let n95 = mean(w95)
+let d145 = mean(w145*diff)/n145
 let d90 = mean(w90*diff)/n90
-let d95 = mean(w95*diff)/n95
-let slope = (d95 - d90)/5
-let crossing = 90 - d90/slope
 
 * true phase at the pd pins from the LO fundamentals
-let zi = mean(w90*v(loi)*cos(phase)) - j(mean(w90*v(loi)*sin(phase)))
-let zq = mean(w90*v(loq)*cos(phase)) - j(mean(w90*v(loq)*sin(phase)))
-let lag = ph(zi/zq)*180/pi
-let offset_deg = abs(crossing - lag)
+let zi90 = mean(w90*v(loi)*cos(phase)) - j(mean(w90*v(loi)*sin(phase)))
+let zq90 = mean(w90*v(loq)*cos(phase)) - j(mean(w90*v(loq)*sin(phase)))
+let zi95 = mean(w95*v(loi)*cos(phase)) - j(mean(w95*v(loi)*sin(phase)))
+let zq95 = mean(w95*v(loq)*cos(phase)) - j(mean(w95*v(loq)*sin(phase)))
+let lag90 = ph(zi90/zq90)*180/pi
+let lag95 = ph(zi95/zq95)*180/pi
+let d95 = mean(w95*diff)/n95
+let slope = (d95 - d90)/(lag95 - lag90)
+let crossing = lag90 - d90/slope
+let offset_deg = abs(crossing - 90)
 let slope_mv_deg = -1000*slope
 let cm_v = (mean(w90*v(vx)) + mean(w90*v(vxn)))/(2*n90)
 
@@ -77,10 +87,11 @@ let dmax = vecmax(w90*diff + (1 - w90)*(-10))
 let dmin = vecmin(w90*diff + (1 - w90)*10)
 let ripple_deg = (dmax - dmin)/abs(slope)
 
-* settling, one period ending 94 ns after the jump against the settled value
-let wset = (time ge 114n - tper)*(time lt 114n)
+* residue of the 145 degree step at STROBE, 2.5 clocks after the code, over the LO period before it
+let tstrobe = 20n + 78.125n
+let wset = (time ge tstrobe - tper)*(time lt tstrobe)
 let dset = mean(wset*diff)/mean(wset)
-let settle_deg = abs(dset - d90)/abs(slope)
+let residue_deg = abs(dset - d145)/abs(slope)
 
 * load on each LO line from the charge per period
 let cload_i = mean(w90*abs(i(vsi)))/n90*tper/(2*vh)
@@ -97,15 +108,15 @@ let load_spread_pct = 100*(lo_load_ff - lo_load_min_ff)/lo_load_ff
 
 * supply current on and off
 let ion = -mean(w90*i(vdd))/n90
-meas tran ioff avg i(vdd) from=235n to=255n
+meas tran ioff avg i(vdd) from=365n to=385n
 let on_ua = 1e6*ion
 let off_na = -1e9*ioff
 
+echo "residue_deg = $&residue_deg"
+echo "ripple_deg = $&ripple_deg"
 echo "offset_deg = $&offset_deg"
 echo "slope_mv_deg = $&slope_mv_deg"
 echo "cm_v = $&cm_v"
-echo "ripple_deg = $&ripple_deg"
-echo "settle_deg = $&settle_deg"
 echo "lo_load_ff = $&lo_load_ff"
 echo "load_spread_pct = $&load_spread_pct"
 echo "on_ua = $&on_ua"

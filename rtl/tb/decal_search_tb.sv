@@ -18,6 +18,11 @@ module decal_search_tb;
     integer unknowns = 0;
     realtime strobe_rise = 0.0;
     realtime enable_time = 0.0;
+    integer restarts = 0;
+    integer search_moves = 0;
+    integer strobes_since_move = 0;
+    integer strobes_since_restart = 0;
+    logic [7:0] last_code = 8'd0;
 
     decal_search dut (.*);
 
@@ -30,14 +35,48 @@ module decal_search_tb;
         dec <= #2 (code < threshold);
     end
 
+    // STROBE is high for half a clock, unless EN cuts it short
     always @(negedge strobe) begin
-        if ($realtime - strobe_rise < 31.0 || $realtime - strobe_rise > 31.5) begin
-            $display("FAIL strobe high for %0.2f ns", $realtime - strobe_rise);
+        if (en && ($realtime - strobe_rise < 15.4 || $realtime - strobe_rise > 15.9)) begin
+            $display("FAIL strobe high for %0.2f ns at %0t", $realtime - strobe_rise, $realtime);
             failures = failures + 1;
         end
     end
 
     always @(posedge dut.clk_gated) gated_edges = gated_edges + 1;
+
+    // CODE moves only when EN clears it, when a restart sets the MSB trial, or once per strobe
+    always @(posedge strobe) begin
+        strobes_since_move = strobes_since_move + 1;
+        strobes_since_restart = strobes_since_restart + 1;
+    end
+
+    always @(code) begin
+        if (code === 8'h80 && last_code === 8'd0) begin
+            restarts = restarts + 1;
+            search_moves = 0;
+            strobes_since_move = 0;
+            strobes_since_restart = 0;
+        end else if (code !== 8'd0 || (en && rst_n)) begin
+            search_moves = search_moves + 1;
+            if (search_moves > 8 || strobes_since_move == 0) begin
+                $display("FAIL code moved from %0d to %0d without a strobe at %0t", last_code, code,
+                         $realtime);
+                failures = failures + 1;
+            end
+            strobes_since_move = 0;
+        end
+        last_code = code;
+    end
+
+    // DONE only after eight strobes of a search started from the MSB
+    always @(posedge done) begin
+        if (strobes_since_restart != 8 || search_moves < 7 || search_moves > 8) begin
+            $display("FAIL DONE after %0d strobes and %0d code moves at %0t", strobes_since_restart,
+                     search_moves, $realtime);
+            failures = failures + 1;
+        end
+    end
 
     // no unknown output once reset is applied
     always @(code, strobe, en_dtc, en_pd, en_comp, en_rx, done) begin
@@ -71,7 +110,7 @@ module decal_search_tb;
                 took = $realtime - enable_time;
                 $display("threshold %0d: code %0d, done %0.3f us after EN", level, code, took / 1000.0);
                 check("settled code", code == level - 1);
-                check("done time", took > 1200.0 && took < 1450.0);
+                check("done time", took > 925.0 && took < 975.0);
                 check("eight strobes", strobes == 8);
                 check("pd and comp off after done", !en_pd && !en_comp);
                 check("dtc and rx on after done", en_dtc && en_rx);
@@ -84,14 +123,81 @@ module decal_search_tb;
         disable fork;
     endtask
 
+    // EN low for WIDTH inside a bit, then a whole search from the MSB
+    task automatic pulse_in_search(input integer level, input realtime width);
+        realtime took;
+        integer restarts_before;
+        threshold = level;
+        restarts_before = restarts;
+        @(negedge clk_sys);
+        #3.0 en = 1'b1;
+        repeat (4) @(posedge strobe);
+        #20.0 en = 1'b0;
+        #1.0;
+        check("outputs drop in a pulse", !en_dtc && !en_pd && !en_comp && !en_rx && !done && !strobe);
+        check("code cleared in a pulse", code == 8'd0);
+        #(width - 1.0) en = 1'b1;
+        enable_time = $realtime;
+        fork
+            begin
+                wait (done);
+                took = $realtime - enable_time;
+                $display("%0.0f ns pulse in a bit: code %0d, done %0.3f us after EN", width, code,
+                         took / 1000.0);
+                check("restart from the MSB", restarts == restarts_before + 2);
+                check("settled code after a pulse", code == level - 1);
+                check("done time after a pulse", took > 925.0 && took < 975.0);
+            end
+            begin
+                #5000;
+                check("done after a pulse", 1'b0);
+            end
+        join_any
+        disable fork;
+    endtask
+
+    // EN low for WIDTH in detection, then a whole search from the MSB without a false DONE
+    task automatic pulse_after_done(input integer level, input realtime width);
+        realtime took;
+        integer restarts_before;
+        threshold = level;
+        restarts_before = restarts;
+        repeat (5) @(posedge clk_sys);
+        #7.0 en = 1'b0;
+        #1.0;
+        check("done drops in a pulse", !done && !en_dtc && !en_rx);
+        #(width - 1.0) en = 1'b1;
+        enable_time = $realtime;
+        #1.0;
+        check("no done right after a pulse", !done);
+        fork
+            begin
+                wait (done);
+                took = $realtime - enable_time;
+                $display("%0.0f ns pulse after DONE: code %0d, done %0.3f us after EN", width, code,
+                         took / 1000.0);
+                check("restart after DONE", restarts == restarts_before + 1);
+                check("settled code after DONE", code == level - 1);
+                check("no early done after a pulse", took > 925.0 && took < 975.0);
+            end
+            begin
+                #5000;
+                check("done after a pulse in detection", 1'b0);
+            end
+        join_any
+        disable fork;
+    endtask
+
     initial begin
         // reset
+        // Icarus sees no edge on the EN clear while EN is already low, so the clear here comes
+        // from the first clock edge inside the reset
         #0.5 rst_n = 1'b0;
-        #1;
+        #99;
         check("outputs cleared in reset", code == 8'd0 && !strobe && !en_dtc && !en_pd
               && !en_comp && !en_rx && !done);
         check("outputs known in reset", !((^{code, strobe, en_dtc, en_pd, en_comp, en_rx, done}) === 1'bx));
-        #100 rst_n = 1'b1;
+        #1 rst_n = 1'b1;
 
         // clock held while off
         gated_edges = 0;
@@ -133,6 +239,14 @@ module decal_search_tb;
         en = 1'b0;
         #500;
         calibrate(1);
+
+        // short EN pulses: a 20 ns pulse inside a bit, 40 ns and 2 ns pulses after DONE
+        en = 1'b0;
+        #500;
+        pulse_in_search(150, 20.0);
+        pulse_after_done(60, 40.0);
+        pulse_after_done(180, 2.0);
+        check("eight strobes after the pulses", strobes_since_restart == 8);
 
         // asynchronous reset in detection mode
         #3.0 rst_n = 1'b0;
