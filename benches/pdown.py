@@ -6,17 +6,17 @@ from decal import spice, testbench
 
 LOGIC_NETLIST = spice.ROOT / "build" / "logic" / "decal_search.spice"
 
-# Time plan: calibrate with CLK held (DONE is due 1.34 us after EN), drop EN, let the
+# Time plan: calibrate with CLK held (DONE is due 0.95 us after EN), drop EN, let the
 # blocks discharge for 150 ns, measure with CLK held, then with CLK running. The PA starts
 # 20 ns before the first window, because its 2.4 GHz sets the run time. A second held window
 # before the first shows whether the current has settled.
 EN_RISE = 40e-9
-EN_FALL = 1.45e-6
-PA_START = 1.58e-6
-EARLY = (1.60e-6, 1.63e-6)
-HELD = (1.63e-6, 1.66e-6)
-CLOCK_START = 1.66e-6
-RUNNING = (1.69e-6, 1.72e-6)
+EN_FALL = 1.10e-6
+PA_START = 1.23e-6
+EARLY = (1.25e-6, 1.28e-6)
+HELD = (1.28e-6, 1.31e-6)
+CLOCK_START = 1.31e-6
+RUNNING = (1.34e-6, 1.37e-6)
 STOP = RUNNING[1]
 
 

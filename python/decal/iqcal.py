@@ -21,17 +21,18 @@ BITS = 8
 TOP = 2**BITS - 1
 HALF_RANGE = 2 ** (BITS - 1)
 
-# the code is applied on a CLK_SYS edge, STROBE rises three clocks later for one clock, and DEC
-# is read one clock after STROBE rises
-STROBE_DELAY = 3 * CLK_SYS
-STROBE_WIDTH = CLK_SYS
-READ_DELAY = CLK_SYS
+# A bit lasts three clocks: the code is applied on a CLK_SYS edge, STROBE rises on the falling
+# edge 2.5 clocks later, and DEC is read on the edge that ends the bit, where STROBE falls.
+STROBE_DELAY = 2.5 * CLK_SYS
+STROBE_WIDTH = 0.5 * CLK_SYS
+READ_DELAY = 0.5 * CLK_SYS
 
-# The entering code is held 30 ns in place of the search's 125 ns, because the phase detector's
-# two poles of about 3 ns have settled by then. Its own strobe rises 10 ns in and falls on the
-# code change, so the comparator resets at the same moment as in the search.
-ENTER_TIME = 30e-9
-ENTER_STROBE = 10e-9
+# The entering code is held two clocks in place of the search's three, with its own strobe in
+# the last half clock, so the comparator resets at the same moment as in the search. The phase
+# detector's slow pole is at most 8 ns, so it has settled to within 0.01 degree of the entering
+# code after even the largest step by then, and the third clock would cost CPU for nothing.
+ENTER_TIME = 2 * CLK_SYS
+ENTER_STROBE = 1.5 * CLK_SYS
 
 COARSE = [0, 48, 96, 144, 192, 240]
 FINE_HALF_WIDTH = 3
@@ -197,7 +198,7 @@ def phases_at(context, codes, folder, name):
     start = LEAD_PERIODS * PERIOD
     schedule = [(0.0, codes[0], 0)] + [(start + index * step, code, 0) for index, code in enumerate(codes)]
     stop = start + len(codes) * step
-    deck = bench(context, schedule, stop, GATES, f"iqcal DTC phase at {len(codes)} codes", 2e-12, 10e-12)
+    deck = bench(context, schedule, stop, GATES, f"iqcal DTC phase at {len(codes)} codes", 2e-12, 5e-12)
     spice.run(deck, folder, name)
     data = spice.load_wrdata(pathlib.Path(folder) / "result.txt", ["gi", "gq"])
     return [phase_before(data["time"], data["gi"], data["gq"], FREQUENCY, start + (index + 1) * step)
