@@ -9,8 +9,8 @@ from decal import detection, iqcal, spice
 def main():
     context = spice.signoff_context()
 
-    # the comparator's settled code from a short decision run with no jump slot
-    code, iq_phase, decisions = iqcal.settle_code(context, jump=False)
+    # the comparator's settled code from a short decision run: three codes, no jump slot
+    code, iq_phase, decisions = iqcal.settle_code(context, jump=False, half_width=1)
     print(f"code = {code}")
     print(f"iq_phase_deg = {iq_phase:.4g}")
 

@@ -168,3 +168,15 @@ def test_small_backward_step_counts_three_flips():
     codes = {r["code"]: r["dec"] for r in first + second}
     assert [codes[c] for c in range(98, 104)] == [1, 1, 0, 1, 0, 0]
     assert visited_flips([first, second]) == 3
+
+
+def test_short_window_of_three_codes():
+    decide_window, calls = linear_comparator(cross=104.5)
+    windows = centre_window(lambda center, first: [r for r in decide_window(center, first)
+                                                   if abs(r["code"] - center) <= 1],
+                            100, half_width=1)
+    last = {r["code"]: r["dec"] for r in windows[-1] if r["kind"] == "search"}
+    assert len(last) == 3
+    assert settled_code(last) == 104
+    assert plan(100, jump=False, half_width=1) == [(98, 99, "search"), (104, 100, "search"),
+                                                   (102, 101, "search")]

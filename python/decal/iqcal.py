@@ -120,11 +120,11 @@ def ordered_decisions(results):
     return ordered
 
 
-def plan(center, jump=True):
-    """Slots of (entering code, tested code, kind): the five codes around CENTER, and CENTER
-    again after a half-range jump."""
+def plan(center, jump=True, half_width=2):
+    """Slots of (entering code, tested code, kind): the codes within HALF_WIDTH of CENTER, and
+    CENTER again after a half-range jump."""
     slots = []
-    for code in range(center - 2, center + 3):
+    for code in range(center - half_width, center + half_width + 1):
         if not 0 < code <= TOP:
             raise ValueError(f"preset code {code} is out of range")
         previous = previous_trial(code)
@@ -226,9 +226,9 @@ def nearest_code(context, folder):
     raise spice.SimulationError(f"code nearest 90 degrees ({best}) is still at the edge of {codes}")
 
 
-def decide(context, center, folder, jump=True, name="decide"):
+def decide(context, center, folder, jump=True, name="decide", half_width=2):
     """Comparator decisions at the preset codes, strobed on the search schedule."""
-    slots = plan(center, jump)
+    slots = plan(center, jump, half_width)
     steps, reads, stop = schedule_of(slots)
     deck = bench(context, steps, stop, DECISION_NODES, "iqcal comparator at preset codes", 20e-12, 50e-12)
     spice.run(deck, folder, name)
@@ -286,7 +286,7 @@ def visited_flips(windows):
     return flips(ordered_decisions(merged))
 
 
-def centre_window(decide_window, center, moves=2):
+def centre_window(decide_window, center, moves=2, half_width=2):
     """Decision windows, moved onto the comparator's crossing at most MOVES times.
 
     DECIDE_WINDOW(center, first) returns the results of one window. Returns every window's
@@ -298,12 +298,12 @@ def centre_window(decide_window, center, moves=2):
         if any(decisions) and not all(decisions):
             break
         center = int(round(crossing(windows[-1])))
-        center = min(max(center, 3), TOP - 2)
+        center = min(max(center, half_width + 1), TOP - half_width)
         windows.append(decide_window(center, False))
     return windows
 
 
-def calibrate(context, folder=None, jump=True):
+def calibrate(context, folder=None, jump=True, half_width=2):
     """Code nearest 90 degrees, the comparator's decisions around its crossing, and the
     settled code."""
     folder = pathlib.Path(folder or context["folder"]) / "iqcal"
@@ -311,9 +311,9 @@ def calibrate(context, folder=None, jump=True):
 
     def decide_window(window_center, first):
         return decide(context, window_center, folder, jump=jump and first,
-                      name=f"decide_{window_center}")
+                      name=f"decide_{window_center}", half_width=half_width)
 
-    windows = centre_window(decide_window, center)
+    windows = centre_window(decide_window, center, half_width=half_width)
     last = windows[-1]
     decisions = {r["code"]: r["dec"] for r in last if r["kind"] == "search"}
     code = settled_code(decisions)
@@ -325,7 +325,7 @@ def calibrate(context, folder=None, jump=True):
             "results": results, "windows": len(windows), "flips": visited_flips(windows)}
 
 
-def settle_code(context, folder=None, jump=True):
+def settle_code(context, folder=None, jump=True, half_width=2):
     """Settled code, its IQ phase at the mixer gates, and DEC at the last window's codes."""
-    result = calibrate(context, folder, jump)
+    result = calibrate(context, folder, jump, half_width)
     return result["code"], result["phase_deg"], result["decisions"]
