@@ -39,7 +39,8 @@ Ports
      - antenna pin, through S_ANT
    * - VIP, VIN, VQP, VQN
      - output
-     - TIA outputs; I = VIP - VIN, Q = VQP - VQN
+     - TIA outputs; I = VIP - VIN, Q = VQP - VQN. Each drives 0.5 pF to VSS (the sampling
+       input of the ADC that reads it)
    * - DONE, CODE<7:0>
      - output
      - calibration complete, and the settled DTC code
@@ -62,7 +63,8 @@ have settled: the PA off (V0), CAL = 1 (Vcal), and the antenna (V). With V = I -
     Gamma_XA = (V - V0) / (Vcal - V0) x Gamma_cal,
 
 and Gamma at ANT follows from S_ANT's two-port. Gamma_cal and the two-port are those of the refnet
-AC run at tt: Gamma_cal = 0.471 at -17.2 degrees, S_ANT loss 0.33 dB.
+AC run at tt (``python -m decal.refnet_ac --corner tt``), with the isolated-well junctions of the
+switches: Gamma_cal = 0.475 at -21.6 degrees, S_ANT loss 0.35 dB.
 
 Conditions
 ----------
@@ -73,7 +75,8 @@ with 2.5 pF across the secondary, delivering -6 dBm to a matched antenna (0.49 V
 source amplitude) during detection and 0 dBm in the off-mode checks. The tap then carries 22 mV at
 |Gamma| = 0.5. A PA with a low output impedance and no tuning capacitor distorts Gamma in a way
 that one reference cannot remove (20 degrees and 0.26 in the phasor model), so this output
-condition is part of the specification.
+condition is part of the specification. Every TIA output is loaded with 0.5 pF, and each detection
+step settles to 1% of the CAL reference within 40 ns into that load.
 
 Performance
 -----------
