@@ -19,11 +19,44 @@ TIA gain
    loop gain. We raised R_f to about 12 kohm, cut C_f to 0.49 pF so that tau stays near 5.9 ns, and
    lengthened the inverter to 0.5 um, which gives 15.8 dB of loop gain at ss_cold.
 
+TIA settling into 0.5 pF
+   With C_f at 0.49 pF, a TIA loaded with 0.5 pF never settled within the 50 ns states at ss_hot,
+   where the time constant was about 9.4 ns and the loop gain only 11 dB, and took 32 to 34 ns at
+   tt. The time constant is R_f C_f plus about 3 ns from the loop, so we cut C_f to 0.15 pF. A
+   scratch deck of the receive path with an ideal LO and the detection states, scored by
+   ``detection.measure``, settles in 29.8 ns at ss_hot, and the loop keeps at least 74.8 degrees
+   of margin with the load. Halving the mixer's 2 pF IF capacitors changed the settling by less
+   than 1 ns, so the mixer is unchanged.
+
+Receive-path power
+   At tt the four TIAs drew 452.6 uW and the gm 452.3 uW, both over their 0.45 mW shares. We
+   narrowed the TIA inverter by 5% and the gm PMOS by 3% (430 and 434 uW).
+
+gm I/Q mismatch
+   In a block Monte-Carlo (100 instances a corner, each with its own mismatch draw), the gm halves
+   set the I/Q mismatch rather than the TIAs: the 0.26 um NMOS gave 0.67% of gain sigma at
+   ff_cold and 0.47 degrees of phase at ss_cold. At 6.6/0.52 um it gives 0.50% and 0.30 degrees
+   at the same power, with the third harmonic and mixer conduction unchanged. With these terms
+   at 3 sigma and the plan's other terms at their budget, the phasor model's magnitude sum at the
+   worst rppd corner is 0.088, under the 0.09 that RV-18 asks, by a small margin. This is an
+   estimate from block figures, not a detect run with samples at that corner.
+
 Refnet loss at the cold corners
    S_ANT lost 4.7 dB at ss_cold and ff_cold in the refnet AC run. The kit's isolated-well diode
-   model pulled the S_ANT body to -7.9 V at -40 C. We removed the isolated-well instances, so the
-   switch bodies are fed through rppd and their deep n-well junctions are not modelled in the
-   schematic.
+   model pulled the S_ANT body to -7.9 V at -40 C. We removed the isolated-well instances and fed
+   the switch bodies through rppd, which left the well junctions out of the schematic.
+
+Refnet well junctions
+   Without its well junctions the refnet schematic was missing about 470 fF of p-well to deep
+   n-well capacitance on each S_ANT device, which moves Gamma_cal (RV-8). The junctions are now
+   plain capacitors (0.97 fF per square micron of p-well, 0.07 fF per square micron of deep
+   n-well to substrate), with each deep n-well fed from VDD through 39 kohm of rppd, 25 times the
+   junction's reactance for S_ANT, so that the small junction sits in series. Both junctions are
+   reverse biased, so their zero-bias value is the largest they take, and the kit's diode model
+   is not used because of the failure above. At tt Gamma_cal moved from 0.471 at -17.2 degrees
+   to 0.475 at -21.6 degrees, and S_ANT now loses 0.34 to 0.38 dB over the corners
+   (``python -m decal.refnet_ac --corner C``). The readout's data were regenerated, and a test
+   reruns the script and compares it with them.
 
 Search logic and its co-simulation
 ----------------------------------
@@ -219,6 +252,14 @@ Maximum time step
    phase runs forced 500 points per nanosecond, and ``tran 50p`` in the logic power run forced
    34,000 points on 1,200 standard-cell transistors (16 minutes). Every transient now names its
    maximum step.
+
+   The dtc bench keeps its 5 ps maximum step, which sets its cost. Over the first 24 codes of
+   its sweep at tt (the DTC of this change, with the real pd and mixer on the LO lines), a 10 ps
+   maximum step moved the phases by up to 0.62 degrees and 20 ps by 1.50 degrees against a run
+   at reltol 1e-4, while 5 ps stayed within 0.006 degrees. trtol 1 with no forced step was as
+   slow as 5 ps and 0.14 degrees off. The IQ phase runs of the iqcal bench now use 5 ps too
+   (they used 10 ps). In the same comparison, the real phase detector and mixer on the LO lines
+   cost 38% more CPU than lumped capacitors; a disabled phase detector saved only 4%.
 
 Power-down measurement window
    The first power-down run at ff_hot read 29.9 uA with CLK held 50 ns after EN fell and 4.4 uA
