@@ -16,7 +16,7 @@ CORNER ?= tt
 # that the whole-circuit run, the longest, does not queue behind the rows that the limits list first.
 SIGNOFF_JOBS ?= 40
 
-.PHONY: all install logic sim test pytest rtl-test signoff tables blocks budget function-corners cputime clean
+.PHONY: all install logic sim test pytest rtl-test signoff tables blocks budget crossed mismatch-corners cputime clean layout drawn
 
 all: sim
 
@@ -89,7 +89,7 @@ tables: install
 
 # block benches without a row, at the corners their design-review tests name
 BLOCK_RUNS := refnet_large:ss_cold refnet_large:ff_hot mixer_conduction:ss_cold mixer_conduction:tt \
-	mixer_conduction:ff_cold gm_harmonic:ss_cold pd_settle:tt pd_settle:ss_cold pd_settle:ff_hot \
+	mixer_conduction:ff_cold gm_harmonic:ss_cold pd_settle:ss_hot pd_settle:tt pd_settle:ff_cold \
 	comp_decide:tt comp_decide:ss_cold
 
 blocks: install
@@ -98,13 +98,41 @@ blocks: install
 	  $(PY) -m decal.blocks $${run%%:*} --corner $${run##*:}; \
 	done
 
-# the whole circuit at the corners that CI leaves out
-function-corners: install logic
-	FUNCTION_CORNERS=all signoff sim signoff/decal.toml function --corner ss_cold,ss_hot,ff_cold,ff_hot
+# Crossed corners, outside CI: each block's shortest bench once at every corner of
+# signoff/crossed/decal_crossed.toml, recorded in the design notes.
+CROSSED := signoff/crossed/decal_crossed.toml
+CROSSED_CORNERS := sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low
+CROSSED_CORNERS := $(CROSSED_CORNERS),fs_hot_high,ff_hot_low,ss_cold_typ,ss_hot_typ,ff_cold_typ,ff_hot_typ
+CROSSED_CORNERS := $(CROSSED_CORNERS),ss_hot_bcs,ff_cold_wcs
+CROSSED_BENCHES := dtc pd_settle comp_decide stab startup mixer_conduction gm_harmonic
+
+crossed: install logic
+	@mkdir -p build/signoff; status=0; for bench in $(CROSSED_BENCHES); do \
+	  signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) --samples 0 -j 6 \
+	    --out build/signoff/crossed-$$bench | tee build/signoff/crossed-$$bench.txt || status=1; \
+	done; exit $$status
+
+# detect under mismatch at the worst rppd corners, with the seeds of the tt samples
+mismatch-corners: install logic
+	signoff sim signoff/decal.toml detect --corner ss_hot,ff_cold --samples 4 -j 4 \
+	  --out build/signoff/mismatch-corners
 
 # the phasor budget of the detected error, per corner
 budget: install
 	$(PY) -m decal.phasor
+
+# drawn phase detector, outside CI for now
+# The drawn cell is compared with a copy of its schematic without the estimated wire
+# capacitors, which LVS can't match and which the extraction replaces.
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@mkdir -p build/gds build/drawn doc/plots
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/gds
+	sed '/^Cw/d' spice/pd.spice > build/drawn/pd.spice
+
+drawn: install layout
+	signoff run -j 2 signoff/drawn/pd.toml
 
 clean:
 	rm -rf build/signoff build/logic

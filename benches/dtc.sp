@@ -24,12 +24,21 @@ Vc7 c7 0 pulse(0 {vdd} {tstart+128*tcode} {edge} {edge} {128*tcode-edge} {256*tc
 
 Xdtc clk en c0 c1 c2 c3 c4 c5 c6 c7 loi loib loq loqb vdd 0 dtc
 
-* LO load on each line: mixer input 35 fF, wire 10 fF, phase detector gates 8 fF
-* The phase detector is lumped as its gate capacitance, because its 36 devices would double the run time.
-Cli loi 0 53f
-Clib loib 0 53f
-Clq loq 0 53f
-Clqb loqb 0 53f
+* LO lines loaded by the real phase detector and mixer on their own supply, and 10 fF of wire each
+Vload vload 0 {vdd}
+Xpd loi loib loq loqb en vx vxn vload 0 pd
+Xmix rfi rfq loi loib loq loqb en ifip ifin ifqp ifqn vload 0 mixer
+Vmid mid 0 {vdd/2}
+Rrfi rfi mid 10k
+Rrfq rfq mid 10k
+Rifip ifip mid 10k
+Rifin ifin mid 10k
+Rifqp ifqp mid 10k
+Rifqn ifqn mid 10k
+Cwloi loi 0 10f
+Cwloib loib 0 10f
+Cwloq loq 0 10f
+Cwloqb loqb 0 10f
 
 .save v(vdd) v(loi) v(loq) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) i(vdd)
 .tran 2p {tstart+256*tcode+10p} 0 5p

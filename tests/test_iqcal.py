@@ -87,11 +87,13 @@ def test_plan_enters_each_code_from_its_previous_trial():
 
 def test_schedule_follows_the_search_timing():
     steps, reads, stop = schedule_of([(100, 98, "search"), (228, 100, "jump")])
-    # entering code for two clocks, then a three-clock bit with STROBE in its last half clock
-    assert steps[:4] == [(0.0, 100, 0), (pytest.approx(46.875e-9), 100, 1),
-                         (pytest.approx(62.5e-9), 98, 0), (pytest.approx(140.625e-9), 98, 1)]
-    assert reads[0] == pytest.approx(156.25e-9)
-    assert steps[4] == (pytest.approx(156.25e-9), 228, 0)
+    # entering code for a clock, then a three-clock bit with STROBE in its last half clock
+    assert steps[:4] == [(0.0, 100, 0), (pytest.approx(15.625e-9), 100, 1),
+                         (pytest.approx(31.25e-9), 98, 0), (pytest.approx(109.375e-9), 98, 1)]
+    assert reads[0] == pytest.approx(125e-9)
+    # the jump's entering code is held a whole bit
+    assert steps[4] == (pytest.approx(125e-9), 228, 0)
+    assert steps[5] == (pytest.approx(203.125e-9), 228, 1)
     assert reads[1] == pytest.approx(312.5e-9)
     assert stop == pytest.approx(312.5e-9)
 

@@ -27,12 +27,12 @@ STROBE_DELAY = 2.5 * CLK_SYS
 STROBE_WIDTH = 0.5 * CLK_SYS
 READ_DELAY = 0.5 * CLK_SYS
 
-# The entering code is held two clocks in place of the search's three, with its own strobe in
-# the last half clock, so the comparator resets at the same moment as in the search. The phase
-# detector's slow pole is at most 8 ns, so it has settled to within 0.01 degree of the entering
-# code after even the largest step by then, and the third clock would cost CPU for nothing.
-ENTER_TIME = 2 * CLK_SYS
-ENTER_STROBE = 1.5 * CLK_SYS
+# The entering code is held one clock in place of the search's three, with its own strobe in
+# the last half clock, so the comparator resets at the same moment as in the search. The
+# entering code is at most a few codes from the slot before it, so the phase detector (slow
+# pole at most 8 ns) is within about 0.2 degree of it when the tested code goes out, and that
+# difference decays 78 ns more before STROBE. A longer hold would cost CPU for nothing.
+ENTER_TIME = CLK_SYS
 
 COARSE = [0, 48, 96, 144, 192, 240]
 FINE_HALF_WIDTH = 3
@@ -138,9 +138,11 @@ def plan(center, jump=True, half_width=2):
 def schedule_of(slots):
     """Steps of (time, code, strobe), the time DEC is read in each slot, and the stop time."""
     steps, reads, time = [], [], 0.0
-    for entering, code, _ in slots:
-        steps += [(time, entering, 0), (time + ENTER_STROBE, entering, 1)]
-        time += ENTER_TIME
+    for entering, code, kind in slots:
+        # the half-range jump enters from a code far from the slot before, so it gets a whole bit
+        hold = STROBE_DELAY + STROBE_WIDTH if kind == "jump" else ENTER_TIME
+        steps += [(time, entering, 0), (time + hold - STROBE_WIDTH, entering, 1)]
+        time += hold
         steps += [(time, code, 0), (time + STROBE_DELAY, code, 1)]
         reads.append(time + STROBE_DELAY + READ_DELAY)
         time += STROBE_DELAY + STROBE_WIDTH
