@@ -119,9 +119,10 @@ DTC
 ---
 
 The DTC has to cover a quarter period (104 ps) at ff_cold and still pass the 2.4 GHz clock at
-the slow corners, where the same bank adds two to three times as much delay. Three attempts are
-recorded here. None passes the dtc rows at the slow corners yet, and the rows stand in
-``signoff/pending`` with the figures below. Figures come from static-code probe runs (a scratch
+the slow corners, where the same bank adds two to three times as much delay. Four attempts are
+recorded here. None passes the dtc rows at every corner yet, and the rows stand in
+``signoff/pending`` with the figures below. The design in CI is still the third attempt, because
+the fourth fails the fast corners and the power row, and its bench does not fit the CI time. Figures come from static-code probe runs (a scratch
 deck per code, 55 fF on each LO line) or from ``signoff sim signoff/decal.toml dtc --corner C
 --samples 0``, as named.
 
@@ -163,6 +164,54 @@ Attempt 3: RC stages with a series rppd
    at tt first showed steps of up to 9.1 degrees at the transitions of bits 4 and 6, because the
    bits sat on different nodes and a heavily loaded node adds less delay per farad than a light
    one. Bits 7 to 5 are now spread over all six nodes.
+
+Attempt 4: a hand-written stage chain with plates held at a reference
+   The fourth attempt follows the revised plan: one stage cell (an inverter and two unit plates
+   of 4.1 fF, each with a 1 um switch and a 26 kohm rppd that holds it when off) placed 16 times
+   in each chain, bit 7 on every node, bit 6 on four of the eight node pairs, bit 5 on two and
+   bit 4 on one, bits 3 to 0 as coupling caps into plates with shunt caps on the last pair, and
+   every plate referred to one decoupled rail at 0.26 to 0.29 V, so that a code change moves no
+   plate's DC level. It is kept on the branch ``dtc-stage-chain`` and is not the design in CI.
+   In static-code scratch decks (8 to 14 codes a corner, 55 fF on each LO line) it passes the
+   clock at every code sampled at all five corners, with code 255 at 110.7 degrees at tt, 158.5
+   at ss_cold and 166.4 at ss_hot, and sampled steps below 1.5 degrees. It fails three ways. The
+   range at ff_cold reaches 61.4 degrees (71 ps) against at least 97, so the range rows and every
+   calibration at the fast corners would fail. The DTC draws 4.0 to 4.15 mW at tt against its
+   2.6 mW share, which would put detection power near 5 mW, over the 4 mW row. The duty cycle is
+   53 to 55% at the fast corners and 64.6% at ss_cold code 255.
+
+   The per-node rule, from the delay tables with a 1.5 um inverter and 15 fF of base load: at
+   ss_hot the delay grows 2.0 ps per fF and an edge stops completing in a half period (10 to 90%
+   slew beyond 0.8 of 208 ps) at 40 fF, where the delay is 107 ps against 59 ps at the base load.
+   60% of that difference allows 29 ps a node at ss_hot, 31 at ss_cold and 36 at tt. The chain
+   at ss_hot adds 12 ps a node at code 255 (192.6 ps over 16 nodes), well inside the rule, and
+   the rule was not what bound first.
+
+   What we met on the way. Series-stacked fractions left floating nodes between the caps, and
+   the operating point failed with a singular matrix. The kit's rppd puts half its body
+   capacitance on each end, so a 26 kohm hold resistor adds about 2.4 fF to its plate, and a
+   unit keeps only 45 to 60% of its cap, so the fractions are weighted by their shunt caps.
+   Hold lines fed from rppd dividers took about 2 ns to recover after a code change, so every
+   plate now sits on the one decoupled rail. With 0.75/1.5 um and 1/2 um inverters the duty error
+   grew 2 to 3% a stage at ss_hot once a node's delay reached 60 to 70 ps, and the chain stopped
+   even at code 0, although the delay-table rule held; 1.5/2.75 um, where rise and fall match at
+   ss_hot, holds 50 +- 1%, but P/N ratios of 1.6 and 2.0 drift in opposite directions, so this is
+   a knife edge. Bit 4 sharing a pair with the fractions came out 9% weak at ss_hot (a 3.4 degree
+   step at code 31 to 32), so the fractions moved to their own pair, and fraction switches of
+   0.3 to 0.6 um left them at 40% of their weight at ss_cold until their width scaled with the
+   plate. Node 16 driving the splitters directly collapsed the duty at ss_hot, so the output block
+   starts with a stage-sized inverter.
+
+   The dtc bench on this chain stopped at tt (code 64 moved 6.1 degrees between its last two
+   periods) and at ss_hot (code 112, 9.9 degrees), each run at about 13 CPU minutes. A 16-node
+   chain takes 2.5 to 3 LO periods for a code change to reach its output, so a code must be held
+   five to six periods for two clean windows, about 23 CPU minutes a run at tt, and the bench
+   would need more than 300 CPU minutes in CI with its samples and fault. The plan's 3 minutes a
+   dtc run does not hold for a chain this long. What would close it: a duty-cycle corrector at
+   the chain's input or middle, or cross-coupled pairs of chains, to remove the ss_hot stability
+   limit so the inverters can shrink (power), a larger unit for the fast-corner range, and a
+   dtc bench whose cost fits (the model bench's eight-code characterisation may carry the full
+   linearity instead).
 
 Phase detector and comparator
 -----------------------------
