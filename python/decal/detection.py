@@ -123,7 +123,7 @@ def report(result, folder):
     (folder / "detect_gamma.txt").write_text("\n".join(rows) + "\n")
 
 
-def logic_power_uw(context, stop=1.7e-6, done_by=1.5e-6):
+def logic_power_uw(context, stop=1.25e-6, done_by=1.1e-6):
     """Supply power of the synthesised search logic in the DONE state with CLK_SYS running.
 
     d_cosim draws no supply current, so the logic's share of the detection power comes from

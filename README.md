@@ -108,9 +108,12 @@ Two commands do all the set-up on a fresh machine (Debian, as root, with the kit
 Other targets: `make blocks` runs the block benches that no row names (refnet large-signal, mixer
 conduction, gm harmonics, pd settling, comparator decisions) at their worst corners,
 `make budget` prints the phasor budget of the detected error per corner, `make tables` rebuilds
-the gm/ID and delay tables and the DTC netlist, `make function-corners` runs the whole
-circuit at the four corners that CI leaves out, and `make cputime` prints the ngspice CPU of
-every run under `build/signoff`.
+the gm/ID and delay tables and the DTC netlist, `make crossed` runs each block's shortest bench
+at the crossed corners (sf and fs, cold and hot, at both supplies, fast and hot at the low
+supply, the locked corners with typical passives, and passives against the transistors) from
+`signoff/crossed/decal_crossed.toml`, `make mismatch-corners` runs detect with its mismatch
+samples at ss_hot and ff_cold, and `make cputime` prints the ngspice CPU of every run under
+`build/signoff`. None of these runs in CI.
 
 The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45,
 Icarus Verilog and Yosys. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
