@@ -2,7 +2,8 @@ Design review of the plan
 =========================
 
 The plan was reviewed twice before design work, by reviewers who had only the specification and
-the plan, and who worked concrete cases through it by hand. The table below is our record of what
+the plan, and who worked concrete cases through it by hand, and once more after the first circuit
+and its CI run. The table below is our record of what
 they found, what we changed, and the test or run that now covers each case. Where a part is not
 built yet, the case says so and stands in ``signoff/pending``. "The CI run" below is the
 ``.ci/run`` of commit 004899c in a fresh clone, whose results are in the README.
@@ -162,3 +163,172 @@ Second review
        state with CLK_SYS running, and adds its power.
      - In the CI run the detect bench at tt runs the logic's netlist for 19.1 uW and adds it to
        the 3.783 mW of the analog blocks, 3.802 mW in all (limit 4 mW). Fixed.
+
+Review of the first circuit and the revised plan
+-------------------------------------------------
+
+The third review worked through the first circuit and its CI run. "Scratch decks" are the
+DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - RV-1
+     - The DTC stops passing the clock from code 64 at ss_cold and ss_hot, so dtc, iqcal, detect
+       and function give no figure there.
+     - serious
+     - About 16 loaded nodes a path with alternating polarity and no series resistor, each adding
+       about 21 ps at ss_hot.
+     - The fourth DTC attempt (design notes, DTC; branch dtc-stage-chain) passes the clock at every
+       sampled code at all five corners in static-code scratch decks, but reaches only 61.4 degrees
+       at ff_cold and draws 4.0 mW at tt, so CI still runs the third attempt, which stops at the
+       slow corners. Open.
+   * - RV-2
+     - Bit 7 has 30 units against 31.75 for bits 0 to 6, so the MSB transition steps back 3.25
+       degrees at nominal tt.
+     - serious
+     - Exact binary weights with one profile along the chain for every bit.
+     - Built into the fourth attempt (bits 7 to 4 in whole units on a fixed pattern of node pairs);
+       its sampled MSB step is below 1.5 degrees at every corner in scratch decks, not in a full
+       sweep. The third attempt, in CI, keeps the backward step. Open.
+   * - RV-3
+     - The dtc bench reads each code two periods after it changes, before the bank has settled.
+     - moderate
+     - Each code is held until two successive windows agree; off plates held near a reference.
+     - The dtc bench now reads the last two periods of every code and fails when they differ by
+       more than 0.1 degree (``tests/test_dtc_post.py`` plants an unsettled code). At tt the third
+       attempt's code 128 moves 5.07 degrees between them, so the bench gives no figure (``signoff
+       sim`` dtc at tt). The fourth attempt holds its plates, but a 16-node chain needs five to six
+       periods a code. Open.
+   * - RV-4
+     - The iq_flip window is centred on the gates' code, so a comparator that crosses more than two
+       codes away shows no flip.
+     - serious
+     - Centre the window on the comparator's crossing, move it at most twice, fail unless the
+       decisions change once, print the offset from the gates' code.
+     - ``decal.iqcal.centre_window`` with unit tests whose crossing lies outside the first window
+       and whose window may not move more than twice; the bench prints windows and
+       offset_from_gates_codes. At tt the nominal run settled one code from the gates' code with
+       one flip (``signoff sim`` iqcal at tt). Fixed.
+   * - RV-5
+     - Rows with samples were judged at tt alone.
+     - serious
+     - A nominal row at every corner for each, in the lock.
+     - signoff run judges the *_corners rows at five corners. Handled; the rows' own results are in
+       the README.
+   * - RV-6
+     - The whole-circuit bench refused to run off tt and raised its own priority.
+     - serious
+     - Remove both.
+     - benches/function.py has neither; the function row runs at all five corners in CI. Fixed.
+       Each run costs more than the 15 CPU minutes a run (see RV-19).
+   * - RV-7
+     - CPU was read from wall time, and detect spent a 400 ns lead-in without the LO.
+     - moderate
+     - Report ngspice's user and system CPU, start detect from the operating point.
+     - Each run records its ngspice CPU from the kernel, and CI prints a table of every run, the
+       total and the wall time it means on eight and two cores. The detect bench starts from the
+       enabled operating point with its LO at once. Fixed.
+   * - RV-8
+     - The refnet schematic has no isolated-well junctions, which move Gamma_cal by about 20
+       degrees.
+     - serious
+     - Junctions as capacitance with a resistor-fed deep n-well; data regenerated with a test that
+       reruns the script.
+     - ``tests/test_refnet_data.py`` reruns ``decal.refnet_ac`` and compares with the committed
+       data. Gamma_cal at tt is now 0.475 at -21.6 degrees, S_ANT 0.34 to 0.38 dB. Detect at tt
+       reads within 1.77 degrees and 0.014 (``signoff sim`` detect at tt). Fixed at tt; the slow
+       corners give no detect figure (RV-1).
+   * - RV-9
+     - The TIA outputs were unloaded.
+     - moderate
+     - 0.5 pF on every output in every bench, stated in the datasheet; TIA settles into it within
+       40 ns at ss_hot.
+     - Every bench loads VIP, VIN, VQP and VQN with 0.5 pF. C_f is 0.15 pF; a receive-path deck
+       with an ideal LO settles in 29.8 ns at ss_hot, and detect at tt in 22.4 ns. Fixed;
+       tia_settle at the slow corners waits for RV-1.
+   * - RV-10
+     - The settling measure took its final value from the state's own last 15 ns and under-
+       reported.
+     - moderate
+     - States long enough that the final-value window starts after 40 ns, and a drift check.
+     - States are 40 ns plus the 15 ns window; the final value is extrapolated from the tail's
+       thirds and a drifting tail fails. Unit tests step single poles that settle in 39 and 41 ns.
+       Fixed.
+   * - RV-11
+     - The start-up check could not fail.
+     - serious
+     - Both rails must end at the operating point.
+     - The startup bench computes the enabled operating point and fails when a node ends more than
+       1% of VDD from it. A hand run at tt on a copy with the gm's bias resistor opened failed with
+       a node 1111 mV away (design notes, start-up check). Fixed.
+   * - RV-12
+     - The detection measurement had no test.
+     - moderate
+     - Tests on synthetic waveforms with known answers.
+     - ``tests/test_detection.py`` builds TIA waveforms from the true Gamma through the readout's
+       equations and checks the detected Gamma, a known phase and magnitude error, swapped zero and
+       CAL, single-pole settling and the power window. Fixed.
+   * - RV-13
+     - The phase window cut fails at ff_cold on sparse timepoints.
+     - moderate
+     - Interpolate onto whole periods.
+     - ``decal.iqphase.phase_before``, with a unit test on timepoints 23 ps apart, in the iqcal and
+       dtc benches. Fixed.
+   * - RV-14
+     - Detection power was 3.78 mW against 4, with 5% margin.
+     - moderate
+     - At most 3.6 mW on the schematic.
+     - Detect at tt reads 3.88 mW for the analog blocks with the heavier pd taps (``signoff sim``
+       detect at tt). The receive path is at 0.89 mW; the DTC of the third attempt draws 3.07 mW in
+       its bench. Open.
+   * - RV-15
+     - The review table claimed runs that gave no figure.
+     - moderate
+     - A status only from a run that gave its figure.
+     - Each status here names the run behind it. Handled.
+   * - RV-16
+     - The kit's rppd mismatch has a one-sigma mean.
+     - note
+     - Figures that compare samples with the nominal run allow for it.
+     - Noted; no row compares samples with the nominal run. Handled.
+   * - RV-17
+     - A short EN pulse corrupts the search or gives a false DONE.
+     - serious
+     - EN low clears DONE and the search asynchronously, released synchronously.
+     - The Icarus test drops EN for 20 ns inside a bit and for 40 ns and 2 ns after DONE, and
+       checks each restart and that CODE moves only after a strobe (57 checks pass in make test).
+       Fixed. The logic bench around the model is not built yet.
+   * - RV-18
+     - Mismatch is never simulated at the worst rppd corner.
+     - serious
+     - Size the mismatch terms for a 3 sigma sum under 0.09; a make target runs detect at ss_hot
+       and ff_cold with the samples' seeds.
+     - ``make mismatch-corners`` exists but has not been run, because detect gives no figure at
+       ss_hot (RV-1). A block Monte-Carlo of gm, TIA and mixer with the phasor model gives 0.088 at
+       the worst rppd corner (design notes, gm I/Q mismatch), an estimate. Open.
+   * - RV-19
+     - The CPU budget did not add up.
+     - moderate
+     - Function at 15 minutes, drawn cells in the table, faults inside the 300.
+     - CI prints every run's CPU and the total. The total is over the 300 minutes and several runs
+       exceed 15 (README). Open.
+   * - RV-20
+     - Off plates pulled to VDD overstress the switches.
+     - moderate
+     - Hold off plates near mid-rail through a large resistor and print peak device voltages.
+     - The fourth attempt holds every plate on a decoupled 0.26 to 0.29 V rail through 26 kohm; its
+       plates stayed within -0.05 to 0.54 V at ss_hot in a scratch deck. The dtc bench does not
+       print peak device voltages yet. Open.
+   * - RV-21
+     - iq_flip could not fail once the window moved until it saw a flip.
+     - moderate
+     - Count changes over every code visited.
+     - ``decal.iqcal.visited_flips`` counts every code visited; a unit test with decisions 1, 1, 0,
+       1, 0, 0 counts three. Fixed.
