@@ -285,6 +285,40 @@ Comparator input pair
    latch and its 0.13 um devices hold the rest, so a larger pair buys little. The samples were
    taken at 0.6 V of common mode, and the pd now delivers about 0.25 V at tt.
 
+Layout
+------
+
+The phase detector is drawn by ``layout/draw.py`` from the kit's PCells, with the schematic's
+devices and sizes read from ``spice/pd.spice``, an NMOS row and a PMOS row on a 2.4 um column
+pitch, a Metal3 channel between them and the ladder to the right. ``make layout`` and ``make
+drawn`` build it and run its own analog configuration (``signoff/drawn/pd.toml``): 0 DRC errors,
+an LVS match, 7634 square microns and 305 fF of extracted wiring. It stays outside CI for now.
+
+Shorts between the rows
+   The two rows share pin columns, so Metal2 risers from both sides overlapped and li was
+   shorted to gi (LVS counted 23 devices and 32 nets against 24 and 37). Risers now come up on
+   Metal2 from below and down on Metal4 from above, with the tracks on Metal3.
+
+MIM top-plate tabs
+   The TopMetal1 tab ended where the plate's own TopMetal1 ends, which left slivers under the
+   1.64 um minimum width (four TM1.a errors). The tab is now centred on the plate.
+
+Ideal wire capacitors against LVS
+   LVS refuses the schematic's estimated wire capacitors, which cannot be drawn. ``make layout``
+   writes a copy of the schematic without them for the drawn configuration, until the schematic
+   drops them.
+
+Offset of the routed cell
+   The first routed cut had 13 mV of offset at tt against about 1 mV on the schematic: with the
+   tracks in the order li, lq, yx, yn, lqb, lib, li coupled into lq but not into lqb. Grounded
+   shield tracks between those six nets, the same span for matched nets and a column pitch cut
+   from 2.8 to 2.4 um brought it to 1.7 mV (0.175 degrees) at tt, but the slow corners still read
+   0.49 degrees at ss_cold and 0.41 at ss_hot against the 0.3 degree row. Each local LO line
+   carries about 30 fF and each gate output about 24 fF, against the 2 fF that the schematic
+   estimates; deleting the local-line capacitors from the extracted netlist at ss_hot took the
+   offset to 0.04 mV, deleting the output capacitors did not. The next cut needs much shorter
+   local lines (abutted gates with shared diffusion, the ladder beside them), or stronger gates.
+
 Bench cost
 ----------
 
