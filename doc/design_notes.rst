@@ -390,7 +390,7 @@ DTC steps under mismatch (open)
    degrees. Exact binary weights with one profile along the chain for every bit, or the upper
    bits as equal thermometer-coded slices, would remove the step.
 
-Comparator decision against the mixer gates under mismatch (open)
+Comparator decision against the mixer gates under mismatch
    In the CI run's eight mismatch samples at tt, the IQ phase error at the settled code is 0.19
    to 1.17 degrees, but in three samples the comparator decides alike at all five codes around
    the code nearest 90 degrees at the mixer gates, so iq_flip reads 0 there. The phase detector
@@ -405,6 +405,16 @@ Comparator decision against the mixer gates under mismatch (open)
    with LOIB and LOQ with LOQB, while the bench takes the gates' phase from gi and gq alone, so a
    skew between the DTC's complementary outputs also moves the crossing away from the gates. Kit
    buffers alone gave about 1 degree of it in our first Monte-Carlo deck.
+
+   With the larger comparator pair, the new ladder and the window that moves onto the
+   comparator's own crossing, all eight samples at tt flip exactly once (``signoff sim`` iqcal at
+   tt with 8 samples, build/signoff/me-iqcal-mc). Four samples settle one code from the gates'
+   code with 0.33 to 0.78 degrees of IQ phase error, and four needed a second window and settle
+   three or four codes above it, with 1.77 to 2.49 degrees. All the large offsets have the same
+   sign, and the nominal run settles one code above too, so part of it is systematic rather than
+   random. A suspect is the mixer gate's coupling network (cap_cmim and a 49 kohm rppd), whose
+   phase the pd taps do not see, together with the kit's rppd mismatch, whose mean is one sigma
+   (RV-16). This has not been traced.
 
 Code search window at ff_cold
    The detect bench at ff_cold stopped in its code search with "window is shorter than one
@@ -523,3 +533,11 @@ Sparse solver
    ngspice here is built with KLU. Over the first 460 ns of the detect deck at tt the two solvers
    took 184 and 178 s of CPU with the same 21,486 accepted timepoints, so the matrix solution is
    not where the time goes; the device models are. The benches keep the default solver.
+
+Crossed corners
+   A first run of ``make crossed`` covered only the stab and startup benches, while CI was
+   running, at all fifteen crossed corners of ``signoff/crossed/decal_crossed.toml``: the loop
+   margins are 77.7 to 105.8 degrees (worst at sf_cold_low) and start-up takes 277.8 to 421.1 ns
+   (worst at ff_cold_wcs), every node ending within 3.1 uV of its operating point. Both hold their
+   rows. The dtc, pd and comparator benches have not been run at the crossed corners yet, because
+   the DTC is still open at the locked slow corners.

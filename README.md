@@ -136,7 +136,8 @@ from the refnet AC run at tt in `python/decal/data/refnet_tt.json`, written by
 | `spice/` | one block a file (dtc, pd, comp, gm, mixer, tia, refnet) and the top, `decal.spice` |
 | `benches/` | ngspice decks and command benches, named as the rows expect; `benches/blocks/` for block benches |
 | `rtl/` | the search logic, its synthesis script and its Icarus test |
+| `layout/` | the KLayout script that draws the phase detector from the kit's PCells (`make layout`) |
 | `python/decal/` | readout, measurements, bench decks, table generators and the phasor budget |
-| `signoff/` | `decal.toml`, the copy of the locked limits, and `pending` |
+| `signoff/` | `decal.toml`, the copy of the locked limits, and `pending`; `drawn/` holds the drawn phase detector's own configuration (`make drawn`) and `crossed/` the crossed corners (`make crossed`), neither in CI |
 | `tests/` | unit tests, `tests/cases/`, `tests/faults/` |
 | `doc/` | datasheet, design notes, design review, plots |
