@@ -350,7 +350,7 @@ Power-down measurement window
    now start at least 200 ns after EN falls, and a second held window shows whether the current
    has settled.
 
-Half-range jump in the IQ calibration (open)
+Half-range jump in the IQ calibration
    In the iqcal run at tt (``signoff sim signoff/decal.toml iqcal --corner tt --samples 0``) the
    five preset codes decide 1, 1, 1, 0, 0 for codes 125 to 129, one flip between the settled
    code 127 (89.05 degrees at the mixer gates) and 128. Code 127 entered from 255, the half-range
@@ -362,6 +362,12 @@ Half-range jump in the IQ calibration (open)
    the plate has pumped up. A weak pull-up on each plate, gated off with its switch, would hold
    the off plates above ground. It is not built yet, because every DTC change reruns the
    80-minute whole-circuit bench.
+
+   With the new ladder (slow pole 6.5 ns at tt) and three-clock bits, code 151 entered from 23,
+   the half-range jump, reads 12.73 mV where the same code entered from its search predecessor
+   reads 13.73 mV, and both decide 1 (``signoff sim`` iqcal at tt, build/signoff/me-iqcal). The
+   third DTC attempt's floating plates remain, and its code 128 still moves 5.07 degrees between
+   two periods in the dtc bench.
 
 Order of the sign-off runs
    signoff hands its runs to as many workers as there are cores, in the order of the locked
