@@ -81,11 +81,12 @@ step settles to 1% of the CAL reference within 40 ns into that load.
 Performance
 -----------
 
-From the CI run of commit 004899c (2026-12-20 at 09:11 UTC), on the schematic, copied from
+From the CI run of commit 9c672e0 (2026-12-20 at 16:17 UTC), on the schematic, copied from
 signoff's own table. The nominal rows at every corner read "not measured" while any corner gives
-no figure. Their figures at tt, ff_cold and ff_hot, and the reasons for the missing corners, are
-in the README's results section. The whole circuit at tt settled at code 152 with DONE 1.314 us
-after EN and read the four loads within 1.649 degrees and 0.0089.
+no figure. Their figures at the corners that ran, and the reasons for the missing corners, are in
+the README's results section. The whole circuit at tt settled at code 152 with DONE 0.939 us
+after EN and read the four loads within 1.617 degrees and 0.0128. Each TIA output drives 0.5 pF
+in every figure.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +99,7 @@ after EN and read the four loads within 1.649 degrees and 0.0089.
      - Status
    * - IQ phase error after calibration at the settled code, at the mixer gates
      - at most 6
-     - 1.166
+     - 2.493
      - deg
      - tt sample 3
      - met on the schematic
@@ -110,10 +111,10 @@ after EN and read the four loads within 1.649 degrees and 0.0089.
      - not measured
    * - comparator decisions change exactly once, between the settled code and one neighbour
      - at least 1, at most 1
-     - 0
+     - 1
      -
-     - tt sample 3
-     - missed on the schematic
+     - tt sample 1
+     - met on the schematic
    * - comparator decisions change exactly once, nominal run at every corner
      - at least 1, at most 1
      -
@@ -122,10 +123,10 @@ after EN and read the four loads within 1.649 degrees and 0.0089.
      - not measured
    * - Q-to-I phase range covers 90 degrees (margin on the nearer side)
      - at least 0
-     - 47.823
+     -
      - deg
-     - tt sample 2
-     - met on the schematic
+     -
+     - not measured
    * - Q-to-I phase range covers 90 degrees, nominal run at every corner
      - at least 0
      -
@@ -134,35 +135,35 @@ after EN and read the four loads within 1.649 degrees and 0.0089.
      - not measured
    * - largest phase step between adjacent DTC codes
      - at most 3
-     - 3.4174
+     -
      - deg
-     - tt sample 2
-     - missed on the schematic
+     -
+     - not measured
    * - largest phase step between adjacent DTC codes, nominal run at every corner
      - at most 3
      -
      - deg
      -
      - not measured
-   * - detected phase error after calibration, worst of four phases at \|Gamma\| 0.5
+   * - detected phase error after calibration, worst of four phases at |Gamma| 0.5
      - at most 20
-     - 1.77
+     - 1.775
      - deg
-     - tt sample 2
+     - tt sample 3
      - met on the schematic
-   * - detected phase error after calibration at \|Gamma\| 0.5, nominal run at every corner
+   * - detected phase error after calibration at |Gamma| 0.5, nominal run at every corner
      - at most 20
      -
      - deg
      -
      - not measured
-   * - detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5
+   * - detected magnitude error after calibration, worst of four phases at |Gamma| 0.5
      - at most 0.1
-     - 0.02129
+     - 0.01615
      -
-     - tt sample 3
+     - tt sample 1
      - met on the schematic
-   * - detected magnitude error after calibration at \|Gamma\| 0.5, nominal run at every corner
+   * - detected magnitude error after calibration at |Gamma| 0.5, nominal run at every corner
      - at most 0.1
      -
      -
@@ -182,25 +183,25 @@ after EN and read the four loads within 1.649 degrees and 0.0089.
      - not measured
    * - detection-mode supply power
      - at most 4
-     - 3.802
+     - 3.901
      - mW
      - tt
      - met on the schematic
    * - detection-mode supply power, stretch goal
      - at most 2
-     - 3.802
+     - 3.901
      - mW
      - tt
      - missed on the schematic (stretch)
    * - supply current with every block powered down, clocks and PA drive running
      - at most 10
-     - 4.217
+     - 4.171
      - uA
      - ff_hot
      - met on the schematic
    * - whole circuit from enable: search, reference, four phases; detected phase error
      - at most 20
-     - 1.649
+     - 1.617
      - deg
      - tt
      - met on the schematic
@@ -212,13 +213,13 @@ after EN and read the four loads within 1.649 degrees and 0.0089.
      - not measured
    * - worst loop phase margin of the TIAs and the self-biased gm stage
      - at least 60
-     - 92.5
+     - 80.79
      - deg
      - ss_cold
      - met on the schematic
    * - self-biased nodes within 1% of VDD of their final value after enable, from either rail
      - at most 1000
-     - 423.59
+     - 430.62
      - ns
      - ss_cold
      - met on the schematic
@@ -268,9 +269,11 @@ after EN and read the four loads within 1.649 degrees and 0.0089.
 Plots
 -----
 
-All three are made by ``python -m decal.plots`` from the folders of the same CI run: the DTC
-phase against code at the corners that gave a sweep, and the detected against the true Gamma of
-the four loads in the detect bench and in the whole-circuit run at tt.
+All three are made by ``python -m decal.plots`` from the folders of a CI run. The detected
+against the true Gamma of the four loads, in the detect bench and in the whole-circuit run at tt,
+come from the run of commit 9c672e0. The DTC phase against code comes from the run of commit
+004899c, because in the later run the dtc bench found codes that had not settled and gave no
+sweep.
 
 .. image:: plots/dtc_phase.png
 

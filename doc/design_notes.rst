@@ -453,6 +453,14 @@ Length of the whole-circuit run
    deck alone runs at reltol 2e-3, which took a fifth off a 20 ns comparison run of the top with
    the LO edges unmoved to 0.01 ps. No CI run has timed the change yet.
 
+Operating point of the whole circuit at ss_cold (open)
+   In the CI run of commit 9c672e0 the whole-circuit run at ss_cold stopped before its transient:
+   dynamic and true gmin stepping and source stepping all failed ("Transient op failed, timestep
+   too small"). The deck starts with EN low, so every block is disabled at the operating point,
+   unlike the detect deck, which starts enabled and got past its operating point at the same
+   corner. Nodes that the disabled blocks leave to leakage alone are the suspects; this has not
+   been traced.
+
 Cost of the co-simulated logic
    The whole-circuit run at tt spent about 60 minutes of CPU with the logic in d_cosim, where the
    same deck with bench sources in place of the logic would need about half. Over the first 150 ns

@@ -5,8 +5,9 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
 the plan, and who worked concrete cases through it by hand, and once more after the first circuit
 and its CI run. The table below is our record of what
 they found, what we changed, and the test or run that now covers each case. Where a part is not
-built yet, the case says so and stands in ``signoff/pending``. "The CI run" below is the
-``.ci/run`` of commit 004899c in a fresh clone, whose results are in the README.
+built yet, the case says so and stands in ``signoff/pending``. In the first two reviews "the CI
+run" is the ``.ci/run`` of commit 004899c in a fresh clone; in the review of the first circuit it
+is the ``.ci/run`` of commit 9c672e0, whose results are in the README.
 
 Status words: *fixed* (the design changed and a test or run covers it), *handled* (the plan
 already had the fix and a test or run covers it), *not built yet* (the part does not exist, and
@@ -285,9 +286,9 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - Detection power was 3.78 mW against 4, with 5% margin.
      - moderate
      - At most 3.6 mW on the schematic.
-     - Detect at tt reads 3.88 mW for the analog blocks with the heavier pd taps (``signoff sim``
-       detect at tt). The receive path is at 0.89 mW; the DTC of the third attempt draws 3.07 mW in
-       its bench. Open.
+     - In the CI run detect at tt reads 3.901 mW with the logic (limit 4 mW), with the heavier
+       pd taps. The receive path is at 0.89 mW; the third DTC attempt draws 3.07 mW in its bench.
+       Open.
    * - RV-15
      - The review table claimed runs that gave no figure.
      - moderate
@@ -317,8 +318,8 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - The CPU budget did not add up.
      - moderate
      - Function at 15 minutes, drawn cells in the table, faults inside the 300.
-     - CI prints every run's CPU and the total. The total is over the 300 minutes and several runs
-       exceed 15 (README). Open.
+     - CI prints every run's CPU and the total. In the CI run the rows used 683.8 CPU minutes
+       before the faults, and 22 runs exceeded 15 minutes (README). Open.
    * - RV-20
      - Off plates pulled to VDD overstress the switches.
      - moderate
