@@ -25,52 +25,57 @@ comparator, so that no trim is needed.
 ## Results
 
 The table below is signoff's own table (`spec/table.md`) from one `.ci/run` in a fresh clone of
-commit 004899c, started 2026-12-20 at 09:11 UTC on this project's eight-core machine. Its last
-line was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, so nothing is signed
-off yet. Every figure comes from the schematic with estimated wire loads, because nothing is drawn
-yet. Rows with mismatch samples are judged at tt over their samples. Each row that the
-specification binds at every corner also has a nominal row at all five corners, which reads "not
-measured" while any corner gives no figure.
+commit 9c672e0, started 2026-12-20 at 16:17 UTC on this project's eight-core machine. Its last
+line was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, so nothing is signed off
+yet. Every figure comes from the schematic with estimated wire loads. The phase detector is drawn
+(`make layout`, `make drawn`), with no DRC errors and an LVS match, but it is checked in its own
+configuration outside CI, and no bench of the main configuration simulates its extracted netlist.
+Rows with mismatch samples are judged at tt over their samples. Each row that the specification
+binds at every corner also has a nominal row at all five corners, which reads "not measured"
+while any corner gives no figure.
 
-The nominal rows gave figures at some corners only. At ss_cold and ss_hot the DTC stops passing
-the 2.4 GHz clock, so the dtc, iqcal and detect benches find no LO component there. At ff_cold
-the iqcal and detect benches stop in their code search, on a phase window cut shorter than one LO
-period from the simulator's timepoints. The whole-circuit run is held at tt in CI. The figures
-of the nominal runs below are read from the same run's bench logs.
+The DTC in CI is still the third attempt, a six-stage RC chain. At ss_cold and ss_hot it stops
+passing the 2.4 GHz clock, so the iqcal, detect and dtc benches find no LO component there, and
+the whole-circuit run at ss_cold fails at its operating point. The dtc bench now holds each code
+until its last two LO periods agree within 0.1 degree, and this chain's floating bank plates fail
+that at every corner where it runs (code 128 moves 5.07 degrees at tt, code 64 about 0.6 degrees
+at ff_cold and ff_hot), so the dtc rows read no figure. The fourth attempt (design notes, DTC)
+passes the clock at every corner but misses the fast corners and the power row, and is kept on
+a branch. The figures of the nominal runs below are read from the same run's bench logs.
 
-| Nominal run | tt | ff_cold | ff_hot |
-|---|---|---|---|
-| IQ phase error at the settled code (deg) | 0.444 at code 153 | no figure | 0.342 at code 218 |
-| comparator flips around the settled code | 1 | no figure | 1 |
-| DTC range margin (deg) | 53.89 | 15.86 | 15.78 |
-| largest DTC step (deg) | 3.399 | 2.571 | 2.537 |
-| detected phase error (deg) | 1.666 | no figure | 5.022 |
-| detected magnitude error | 0.0098 | no figure | 0.0396 |
-| TIA settling (ns) | 29.45 | no figure | 26.85 |
+| Nominal run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| IQ phase error at the settled code (deg) | 0.767 at code 152 | no LO | no LO | 0.577 at code 217 | 1.923 at code 220 |
+| comparator flips over the codes visited | 1 | no LO | no LO | 1 | 1 |
+| dtc bench | code 128 unsettled (5.07 deg) | no LO | no LO | code 64 unsettled (0.62 deg) | code 64 unsettled (0.57 deg) |
+| detected phase error (deg) | 1.772 | no LO | no LO | 3.993 | 5.414 |
+| detected magnitude error | 0.0140 | no LO | no LO | 0.0307 | 0.0438 |
+| TIA settling (ns) | 22.42 | no LO | no LO | 16.62 | 19.38 |
+| whole circuit: detected phase error (deg) | 1.617 at code 152 | operating point fails | 139.1 at code 255 | 3.908 at code 217 | 5.442 at code 220 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IQ phase error after calibration at the settled code, at the mixer gates | at most 6 | 1.166 | deg | tt sample 3 | 0.194 | 1.166 | met on the schematic |
+| IQ phase error after calibration at the settled code, at the mixer gates | at most 6 | 2.493 | deg | tt sample 3 | 0.334 | 2.493 | met on the schematic |
 | IQ phase error after calibration at the settled code, nominal run at every corner | at most 6 |  | deg |  |  |  | not measured |
-| comparator decisions change exactly once, between the settled code and one neighbour | at least 1, at most 1 | 0 |  | tt sample 3 | 0 | 1 | missed on the schematic |
+| comparator decisions change exactly once, between the settled code and one neighbour | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | comparator decisions change exactly once, nominal run at every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Q-to-I phase range covers 90 degrees (margin on the nearer side) | at least 0 | 47.823 | deg | tt sample 2 | 47.823 | 56.973 | met on the schematic |
+| Q-to-I phase range covers 90 degrees (margin on the nearer side) | at least 0 |  | deg |  |  |  | not measured |
 | Q-to-I phase range covers 90 degrees, nominal run at every corner | at least 0 |  | deg |  |  |  | not measured |
-| largest phase step between adjacent DTC codes | at most 3 | 3.4174 | deg | tt sample 2 | 3.2452 | 3.4174 | missed on the schematic |
+| largest phase step between adjacent DTC codes | at most 3 |  | deg |  |  |  | not measured |
 | largest phase step between adjacent DTC codes, nominal run at every corner | at most 3 |  | deg |  |  |  | not measured |
-| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.77 | deg | tt sample 2 | 1.104 | 1.77 | met on the schematic |
+| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.775 | deg | tt sample 3 | 1.064 | 1.775 | met on the schematic |
 | detected phase error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 20 |  | deg |  |  |  | not measured |
-| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.02129 |  | tt sample 3 | 0.014 | 0.02129 | met on the schematic |
+| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.01615 |  | tt sample 1 | 0.01218 | 0.01615 | met on the schematic |
 | detected magnitude error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 0.1 |  |  |  |  |  | not measured |
 | detected magnitude error, stretch goal | at most 0.05 |  |  |  |  |  | not measured (stretch) |
 | TIA outputs settle after each load step | at most 40 |  | ns |  |  |  | not measured |
-| detection-mode supply power | at most 4 | 3.802 | mW | tt | 3.802 | 3.802 | met on the schematic |
-| detection-mode supply power, stretch goal | at most 2 | 3.802 | mW | tt | 3.802 | 3.802 | missed on the schematic (stretch) |
-| supply current with every block powered down, clocks and PA drive running | at most 10 | 4.217 | uA | ff_hot | 4.217 | 4.217 | met on the schematic |
-| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 | 1.649 | deg | tt | 1.649 | 1.649 | met on the schematic |
+| detection-mode supply power | at most 4 | 3.901 | mW | tt | 3.901 | 3.901 | met on the schematic |
+| detection-mode supply power, stretch goal | at most 2 | 3.901 | mW | tt | 3.901 | 3.901 | missed on the schematic (stretch) |
+| supply current with every block powered down, clocks and PA drive running | at most 10 | 4.171 | uA | ff_hot | 4.171 | 4.171 | met on the schematic |
+| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 | 1.617 | deg | tt | 1.617 | 1.617 | met on the schematic |
 | whole circuit from enable at every corner; detected phase error | at most 20 |  | deg |  |  |  | not measured |
-| worst loop phase margin of the TIAs and the self-biased gm stage | at least 60 | 92.5 | deg | ss_cold | 92.5 | 111.53 | met on the schematic |
-| self-biased nodes within 1% of VDD of their final value after enable, from either rail | at most 1000 | 423.59 | ns | ss_cold | 281.45 | 423.59 | met on the schematic |
+| worst loop phase margin of the TIAs and the self-biased gm stage | at least 60 | 80.79 | deg | ss_cold | 80.79 | 103.55 | met on the schematic |
+| self-biased nodes within 1% of VDD of their final value after enable, from either rail | at most 1000 | 430.62 | ns | ss_cold | 279.12 | 430.62 | met on the schematic |
 | calibration complete after enable, full binary search on the model | at most 5 |  | us |  |  |  | not measured |
 | IQ phase after calibration, model against transistors at the same corner | at most 3 |  | deg |  |  |  | not measured |
 | failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -79,20 +84,26 @@ of the nominal runs below are read from the same run's bench logs.
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The whole-circuit run settled at code 152, with DONE 1.314 us after EN, and read the four loads
-within 1.649 degrees and 0.0089 of their true Gamma. Of the two planted faults, the clock-gate
-fault was caught by the power-down row, and the DTC bit-swap fault stays on the pending list,
-because the step row already fails without it.
+In the whole-circuit run at tt the search settled at code 152 with DONE 0.939 us after EN, and
+the four loads read within 1.617 degrees and 0.0128 of their true Gamma. The settling row reads
+"not measured" only because the slow corners give no detect figure; the three corners that run
+settle in 16.6 to 22.4 ns into the 0.5 pF load. Every one of the eight IQ mismatch samples flips
+exactly once over the codes it visited; four of them needed a second window, three or four codes
+above the gates' code.
 
-The run took 82 minutes of wall time and 473 minutes of ngspice CPU (user and system time of each
-ngspice process): 437 for the rows and 36 for the faults. That is over the plan's 300 CPU minutes,
-and over its 15 minutes a run in five runs: the whole-circuit run (41.1), detect at ff_hot
-(31.6), the clock-gate fault's pdown (20.0), iqcal at ff_hot (19.7) and pdown (16.7). `.ci/run`
-prints the CPU of each bench after the pending list.
+The spec check took 5975 s, and its ngspice runs used 683.8 CPU minutes (user and system time
+of each ngspice process): iqcal 239.7 over 13 runs, detect 191.0 over 9, function 146.7 over 5,
+dtc 88.1 over 9, pdown 16.6, startup 1.6 and stab 0.1. That is more than twice the plan's 300 CPU
+minutes before the planted faults, and 22 runs exceed the plan's 15 minutes a run, the longest
+the whole-circuit run at ff_cold (45.2). During its first quarter hour other simulations of ours
+shared the machine. `.ci/run` prints the CPU of every run, the total and the wall time it means
+on eight and on two cores after the pending list.
 
-A second `.ci/run`, in a fresh clone of commit 60ba71b (the same circuits and benches, with one
-writer for the CPU record), started at 10:41 UTC and ended SIGNOFF OPEN with the same table, in a spec check of 3904 s, the clock-gate fault caught, and exit status 0. It used 502.7
-ngspice CPU minutes.
+Of the two planted faults, the clock-gate fault was caught by the power-down row, and the DTC
+bit-swap fault stays on the pending list, because dtc_step_corners reads no figure without it.
+With the faults (38.4 and 16.2 CPU minutes) the run used 738.4 ngspice CPU minutes, and
+`.ci/run` took 117 minutes of wall time (16:17:51 to 18:14:41 UTC), close to the two hours that
+CI allows. The log shows no "sign-off failed" line; the exit status itself was not recorded.
 
 ## Using it
 
