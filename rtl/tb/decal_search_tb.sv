@@ -123,9 +123,28 @@ module decal_search_tb;
         disable fork;
     endtask
 
+    // a whole search after a pulse: restarted, settled and on time
+    task automatic await_restart(input string label, input integer level, input integer restarts_expected);
+        realtime took;
+        fork
+            begin
+                wait (done);
+                took = $realtime - enable_time;
+                $display("%s: code %0d, done %0.3f us after EN", label, code, took / 1000.0);
+                check({"restart from the MSB, ", label}, restarts == restarts_expected);
+                check({"settled code, ", label}, code == level - 1);
+                check({"done time, ", label}, took > 925.0 && took < 975.0);
+            end
+            begin
+                #5000;
+                check({"done after ", label}, 1'b0);
+            end
+        join_any
+        disable fork;
+    endtask
+
     // EN low for WIDTH inside a bit, then a whole search from the MSB
     task automatic pulse_in_search(input integer level, input realtime width);
-        realtime took;
         integer restarts_before;
         threshold = level;
         restarts_before = restarts;
@@ -138,27 +157,11 @@ module decal_search_tb;
         check("code cleared in a pulse", code == 8'd0);
         #(width - 1.0) en = 1'b1;
         enable_time = $realtime;
-        fork
-            begin
-                wait (done);
-                took = $realtime - enable_time;
-                $display("%0.0f ns pulse in a bit: code %0d, done %0.3f us after EN", width, code,
-                         took / 1000.0);
-                check("restart from the MSB", restarts == restarts_before + 2);
-                check("settled code after a pulse", code == level - 1);
-                check("done time after a pulse", took > 925.0 && took < 975.0);
-            end
-            begin
-                #5000;
-                check("done after a pulse", 1'b0);
-            end
-        join_any
-        disable fork;
+        await_restart($sformatf("%0.0f ns pulse in a bit", width), level, restarts_before + 2);
     endtask
 
     // EN low for WIDTH in detection, then a whole search from the MSB without a false DONE
     task automatic pulse_after_done(input integer level, input realtime width);
-        realtime took;
         integer restarts_before;
         threshold = level;
         restarts_before = restarts;
@@ -170,22 +173,7 @@ module decal_search_tb;
         enable_time = $realtime;
         #1.0;
         check("no done right after a pulse", !done);
-        fork
-            begin
-                wait (done);
-                took = $realtime - enable_time;
-                $display("%0.0f ns pulse after DONE: code %0d, done %0.3f us after EN", width, code,
-                         took / 1000.0);
-                check("restart after DONE", restarts == restarts_before + 1);
-                check("settled code after DONE", code == level - 1);
-                check("no early done after a pulse", took > 925.0 && took < 975.0);
-            end
-            begin
-                #5000;
-                check("done after a pulse in detection", 1'b0);
-            end
-        join_any
-        disable fork;
+        await_restart($sformatf("%0.0f ns pulse after DONE", width), level, restarts_before + 1);
     endtask
 
     initial begin
