@@ -1,6 +1,6 @@
 DTC code sweep: Q-to-I phase at all 256 codes in one transient
 .option num_threads=1
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 
 * supplies, bench drivers on their own rail
 Vdd vdd 0 {vdd}
@@ -41,7 +41,7 @@ Cwloq loq 0 10f
 Cwloqb loqb 0 10f
 
 .save v(vdd) v(loi) v(loq) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) i(vdd)
-.tran 2p {tstart+256*tcode+10p} 0 5p
+.tran 2p {tstart+256*tcode+10p} 0 10p
 
 .control
 run

@@ -34,6 +34,12 @@ READ_DELAY = 0.5 * CLK_SYS
 # difference decays 78 ns more before STROBE. A longer hold would cost CPU for nothing.
 ENTER_TIME = CLK_SYS
 
+# The pd output is a small difference of averaged XOR pulses, so the integrator's edge timing
+# errors show up as offset. Gear at a 50 ps maximum step read vxn - vx 19 mV (almost three
+# codes) high at tt, and trapezoidal integration at 12 ps within 0.2 mV of gear at 2 ps, for
+# 11% more CPU (design notes, Bench cost). The phase runs use the same setting.
+TRAP_STEP = 12e-12
+
 COARSE = [0, 48, 96, 144, 192, 240]
 FINE_HALF_WIDTH = 3
 SETTLE_PERIODS = 4
@@ -160,18 +166,21 @@ def pwl(levels, high):
     return " ".join(points)
 
 
-def bench(context, schedule, stop, saves, title, step, largest):
+def bench(context, schedule, stop, saves, title, step, largest, method=None):
     """A transient deck: dtc, pd, comp and the mixer as LO load, driven on SCHEDULE.
 
     SCHEDULE is a list of (time, code, strobe) steps. CLK comes through a kit buffer on its
     own supply; STROBE and the code bits come from bench sources behind 200 ohm, which gives
-    real edges without the cost of a buffer's devices in every run.
+    real edges without the cost of a buffer's devices in every run. METHOD overrides the
+    integration method of the signoff header.
     """
     vdd = context["vdd"]
     netlist = pathlib.Path(context["netlist"]).read_text().lower()
     lines = [title, f".include {context['header']}", f".include {context['netlist']}"]
     if ".subckt sg13g2_buf_4" not in netlist:
         lines.append(f".include {spice.STDCELL_SPICE}")
+    if method:
+        lines.append(f".option method={method}")
     lines += [".option num_threads=1", "",
               f"Vdd vdd 0 {vdd}", f"Vdrv vdrv 0 {vdd}", f"Ven en 0 {vdd}", f"Vmid mid 0 {vdd / 2}", "",
               f"Vck ck0 0 pulse(0 {vdd} 0 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
@@ -200,7 +209,8 @@ def phases_at(context, codes, folder, name):
     start = LEAD_PERIODS * PERIOD
     schedule = [(0.0, codes[0], 0)] + [(start + index * step, code, 0) for index, code in enumerate(codes)]
     stop = start + len(codes) * step
-    deck = bench(context, schedule, stop, GATES, f"iqcal DTC phase at {len(codes)} codes", 2e-12, 5e-12)
+    deck = bench(context, schedule, stop, GATES, f"iqcal DTC phase at {len(codes)} codes", 2e-12,
+                 TRAP_STEP, method="trap")
     spice.run(deck, folder, name)
     data = spice.load_wrdata(pathlib.Path(folder) / "result.txt", ["gi", "gq"])
     return [phase_before(data["time"], data["gi"], data["gq"], FREQUENCY, start + (index + 1) * step)
@@ -232,7 +242,8 @@ def decide(context, center, folder, jump=True, name="decide", half_width=2):
     """Comparator decisions at the preset codes, strobed on the search schedule."""
     slots = plan(center, jump, half_width)
     steps, reads, stop = schedule_of(slots)
-    deck = bench(context, steps, stop, DECISION_NODES, "iqcal comparator at preset codes", 20e-12, 50e-12)
+    deck = bench(context, steps, stop, DECISION_NODES, "iqcal comparator at preset codes",
+                 20e-12, TRAP_STEP, method="trap")
     spice.run(deck, folder, name)
     data = spice.load_wrdata(pathlib.Path(folder) / "result.txt", ["dec", "vx", "vxn"])
     if data["time"][-1] < reads[-1] - 1e-12:
