@@ -10,6 +10,7 @@ XMrp vt vt rsp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; quarter of the TIA inverter
 XMrn vt vt rsn vss sg13_lv_nmos w=1u l=0.5u ng=1 ; trip point within 25 mV of the TIA
 XMrh rsp enb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 XMrf rsn en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMoffvt vt enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the replica off, as in the TIA
 XMd vb vb vt vss sg13_lv_nmos w=1u l=0.13u ng=1 ; one Vthn, gm/ID 31 at ss_cold
 XMdh vdd enb rd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XRd rd vb vss rppd w=0.5u l=38u b=0 ; 20 kohm, 4 uA at tt
