@@ -10,6 +10,8 @@ export PDK := ihp-sg13g2
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the drawn phase detector, checked in its own analog configuration
+CONFIGS += signoff/drawn/pd.toml
 CORNER ?= tt
 
 # Every run of a signoff check starts at once and the machine shares its cores among them, so
@@ -25,7 +27,7 @@ build/.apt:
 	@mkdir -p build
 	if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
 	  apt-get update -qq && apt-get install -y -qq --no-install-recommends patch rsync >/dev/null; fi
-	@for tool in ngspice iverilog vvp yosys signoff patch; do \
+	@for tool in ngspice iverilog vvp yosys klayout netgen signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
@@ -70,7 +72,7 @@ pytest: install
 rtl-test: build/logic/decal_search_tb.vvp
 	vvp -n $<
 
-signoff: install logic
+signoff: install logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run -j $(SIGNOFF_JOBS) $$config || status=$$?; \
@@ -121,7 +123,7 @@ mismatch-corners: install logic
 budget: install
 	$(PY) -m decal.phasor
 
-# drawn phase detector, outside CI for now
+# drawn phase detector
 # The drawn cell is compared with a copy of its schematic without the estimated wire
 # capacitors, which LVS can't match and which the extraction replaces.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,4 +1,6 @@
 DECAL phase detector offset at 90 degrees with clean LO
+* trapezoidal: gear at 10 ps reads the pd output up to 0.15 degree off (design notes, Bench cost)
+.option method=trap
 .param period=416.667p
 .param tstep=100n
 

@@ -40,11 +40,19 @@ MATCHED = [["li", "lib", "lq", "lqb"], ["yx", "yn"]]
 PORTS = ["loi", "loib", "loq", "loqb", "en", "vx", "vxn", "vdd", "vss"]
 LO_PORTS = ["loi", "loib", "loq", "loqb"]
 
-PITCH = 2.4         # column pitch
+PITCH = 3.0         # column pitch, room for a shield riser between columns
 TRACK = 0.8         # channel track pitch
 PAD = 0.39          # via landing pads on Metal1 to Metal3
 JOG = 0.55          # source and drain pins sit this far outside the device
 LO_LEAD = 3.0       # LO port to its first gate
+SHIELD_W = 0.24     # riser shields between columns
+
+# Trim stubs: each matched net's track runs on between its shields by this much past the common
+# end. 1 fF between the I and Q local lines moved the offset by about 0.25 degrees; the track
+# order left them up to 1.2 fF apart. Set from the extracted netlist (li and lib end 0.3 fF below
+# lq and lqb, which centres the five corners); set them again after any change to the routing.
+TRIM = {"li": 4.0, "lib": 2.85, "lq": 0.0, "lqb": 2.95, "yx": 0.0, "yn": 4.8}
+TRIM_ROOM = 12.0    # room for the stubs between the rows and the ladder
 
 
 def read_schematic():
@@ -182,7 +190,20 @@ def draw_capacitor(drawing, device, x, y):
     return x + side + 0.6
 
 
-def route_channel(drawing, channel_bottom, shield_x):
+def draw_riser_shields(drawing, xs, nmos_edge, pmos_edge, tracks):
+    # Grounded risers between columns, Metal2 from the NMOS row and Metal4 from the PMOS row,
+    # across the local-line tracks. Without them the gate risers of neighbouring columns faced
+    # each other over lengths set by the track order, which coupled the XOR partners (li, lq and
+    # lib, lqb) more than the XNOR partners and gave most of the offset at the slow corners.
+    local = [tracks[net] for net in MATCHED[0]]
+    for x in xs:
+        drawing.box("Metal2", x - SHIELD_W / 2, nmos_edge + 0.3, x + SHIELD_W / 2, max(local) + PAD / 2)
+        drawing.via_stack(x, tracks["vss"], "Metal2", "Metal3")
+        drawing.box("Metal4", x - SHIELD_W / 2, min(local) - PAD / 2, x + SHIELD_W / 2, pmos_edge - 0.3)
+        drawing.via_stack(x, tracks["vdd"], "Metal3", "Metal4")
+
+
+def route_channel(drawing, channel_bottom, shield_x, reach=()):
     # Metal3 tracks, risers on Metal2 from below and on Metal4 from above
     # Rows on both sides share pin columns, so the two sides must never rise on the same layer.
     tracks = {}
@@ -192,15 +213,18 @@ def route_channel(drawing, channel_bottom, shield_x):
             tracks[net] = channel_bottom + (index + 0.5) * TRACK
             xs = [x for x, _, _ in drawing.pins[net]]
             spans[net] = [min(xs) - (LO_LEAD if net in LO_PORTS else 0.0), max(xs)]
+    for net in ("vss", "vdd"):
+        spans[net] = [min([spans[net][0]] + list(reach)), max([spans[net][1]] + list(reach))]
 
     # matched nets run side by side over the same length
+    # the shields run on past the common end to cover the trim stubs
+    shield_right = max(spans[net][1] for group in MATCHED for net in group) + TRIM_ROOM - 1.0
     for group in MATCHED:
         common = [min(spans[net][0] for net in group), max(spans[net][1] for net in group)]
         for net in group:
-            spans[net] = common
+            spans[net] = [common[0], common[1] + TRIM[net]]
 
     # shields, tied to vss at the left end
-    shield_right = max(spans[net][1] for group in MATCHED for net in group)
     shields = [channel_bottom + (index + 0.5) * TRACK for index, row in enumerate(TRACKS) if row is SHIELD]
     for track_y in shields:
         drawing.box("Metal3", shield_x - PAD / 2, track_y - PAD / 2, shield_right + PAD / 2, track_y + PAD / 2)
@@ -259,14 +283,17 @@ def main():
     drawing.box("NWell", left - 1.0, pmos_edge - 1.0, row_right, pmos_top + 2.5)
 
     # RC ladder right of the rows, resistors above the channel and capacitors below
-    x = row_right + 2.0
+    x = row_right + 2.0 + TRIM_ROOM
     for index, name in enumerate(RESISTORS):
         draw_resistor(drawing, devices[name], x + 1.5 * index, channel_top + 2.0 + 2.5 * index)
     for name in CAPACITORS:
         side = micron(devices[name]["params"]["l"])
         x = draw_capacitor(drawing, devices[name], x, channel_bottom - 4.2 - side) + 1.5
 
-    tracks = route_channel(drawing, channel_bottom, left - 1.2)
+    # shield risers midway between the source pin of one column and the drain pin of the next
+    shield_xs = [left + column * PITCH + 0.44 + PITCH / 2 for column in range(len(NMOS_ROW) - 1)]
+    tracks = route_channel(drawing, channel_bottom, left - 1.2, shield_xs)
+    draw_riser_shields(drawing, shield_xs, nmos_edge, pmos_edge, tracks)
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
     drawing.layout.write(os.path.join(ROOT, OUT, "pd.gds"))
     for net in LO_PORTS:
