@@ -143,7 +143,9 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
     detection states of PLAN must start after DONE.
     """
     vdd = context["vdd"]
-    lines = [title, includes(context), ".option num_threads=1", ""]
+    # trapezoidal at 12 ps read the four loads within 0.04 degree of trap at 4 ps and reltol 1e-4,
+    # where gear at 25 ps was 0.28 degree off and took a quarter more CPU
+    lines = [title, includes(context), ".option num_threads=1 method=trap", ""]
     lines.append(supplies_and_clock(vdd, clock_from))
 
     if logic_vvp is None:
@@ -180,7 +182,7 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
         lines.append("set xtrtol=7")
     lines += [
         "save " + " ".join(saved),
-        f"tran 10p {plan.stop:.6e} 0 25p",
+        f"tran 10p {plan.stop:.6e} 0 12p",
         "wrdata detect.txt " + " ".join(saved),
         "rusage all",
         ".endc",
