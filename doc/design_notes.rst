@@ -289,10 +289,11 @@ Layout
 ------
 
 The phase detector is drawn by ``layout/draw.py`` from the kit's PCells, with the schematic's
-devices and sizes read from ``spice/pd.spice``, an NMOS row and a PMOS row on a 2.4 um column
+devices and sizes read from ``spice/pd.spice``, an NMOS row and a PMOS row on a 3.0 um column
 pitch, a Metal3 channel between them and the ladder to the right. ``make layout`` and ``make
-drawn`` build it and run its own analog configuration (``signoff/drawn/pd.toml``): 0 DRC errors,
-an LVS match, 7634 square microns and 305 fF of extracted wiring. It stays outside CI for now.
+drawn`` build it and run its own analog configuration (``signoff/drawn/pd.toml``, also run by
+``make test``): 0 DRC errors, an LVS match and its offset row met at all five corners (SIGNOFF
+PASS, ``make drawn`` on commit 4ff64ab).
 
 Shorts between the rows
    The two rows share pin columns, so Metal2 risers from both sides overlapped and li was
@@ -313,11 +314,40 @@ Offset of the routed cell
    tracks in the order li, lq, yx, yn, lqb, lib, li coupled into lq but not into lqb. Grounded
    shield tracks between those six nets, the same span for matched nets and a column pitch cut
    from 2.8 to 2.4 um brought it to 1.7 mV (0.175 degrees) at tt, but the slow corners still read
-   0.49 degrees at ss_cold and 0.41 at ss_hot against the 0.3 degree row. Each local LO line
-   carries about 30 fF and each gate output about 24 fF, against the 2 fF that the schematic
-   estimates; deleting the local-line capacitors from the extracted netlist at ss_hot took the
-   offset to 0.04 mV, deleting the output capacitors did not. The next cut needs much shorter
-   local lines (abutted gates with shared diffusion, the ladder beside them), or stronger gates.
+   0.49 degrees at ss_cold and 0.41 at ss_hot against the 0.3 degree row.
+
+   The load of the local lines was not the cause. In the extracted netlist at ss_cold, replacing
+   each local line's capacitance by one capacitor to vss gave 0.13 to 0.16 degrees whether it was
+   2, 10 or 36 fF, and moving only the coupling between the local lines to vss gave 0.16. The
+   gate risers of neighbouring columns faced each other over a length set by the track order,
+   28.8 um for the XOR partners (li and lq, lib and lqb) against 19.2 um for the XNOR partners,
+   so the XOR gates saw more of their partner's edge. After that, a difference in total
+   capacitance between the I and the Q lines moved the offset by about 0.25 degrees a fF.
+
+   The cell now has grounded risers between every pair of columns across the local-line tracks
+   (Metal2 from the NMOS row, Metal4 from the PMOS row), on a 3.0 um pitch, and each matched
+   track runs on past the common end by a trim stub set from the extracted netlist, so that yx
+   equals yn and li and lib end 0.3 fF below lq and lqb. Coupling between partners fell from
+   about 1.0 and 0.75 fF to 0.45 fF for both, while each local line grew from 36 to 43 fF. The
+   stubs must be set again after any change to the rows or the channel. A cell whose four local
+   lines have the same neighbours and riser lengths by construction would not need them.
+
+   ===========  ==================  =================  ===============
+   corner       first cut, gear 10  stubs, gear 10 ps  stubs, trap 10 ps
+   ===========  ==================  =================  ===============
+   tt           0.175               0.090              0.038
+   ss_cold      0.490               0.107              0.047
+   ss_hot       0.412               0.036              0.020
+   ff_cold      0.099               0.198              0.079
+   ff_hot       0.093               0.162              0.053
+   ===========  ==================  =================  ===============
+
+   Offsets in degrees from ``make drawn``. The pd_offset bench now integrates with trap, because
+   gear at 10 ps put up to 0.15 degree of its own into the figure (gear at 5 ps read 0.013 to
+   0.054 degrees on the final cell, in scratch runs). The cell is 8783 square microns with 397 fF
+   of extracted wiring. Its analog configuration runs in CI, and the planted fault (a missing via
+   on loqb) is caught by LVS there. The main configuration still simulates the pd's schematic
+   with its estimated wire loads, so the extracted cell is not yet what the benches see.
 
 Bench cost
 ----------
@@ -343,6 +373,72 @@ Maximum time step
    slow as 5 ps and 0.14 degrees off. The IQ phase runs of the iqcal bench now use 5 ps too
    (they used 10 ps). In the same comparison, the real phase detector and mixer on the LO lines
    cost 38% more CPU than lumped capacitors; a disabled phase detector saved only 4%.
+
+Integrator error in the phase detector's output
+   The pd output is the difference of two ladders that average XOR pulses, so an error of a
+   fraction of a picosecond in the edges that the integrator places reads as offset. We took
+   100 ns of the iqcal decision deck of the CI run of 9c672e0 (code 149 entered from 150) and
+   compared vxn - vx at its end with the one integrator setting that every other converged to
+   (gear at a 2 ps maximum step and reltol 1e-4). Scratch runs under /tmp, CPU from the kernel:
+
+   ==========================  ==============  ===================  ==========
+   integration, maximum step   error at tt mV  error at ff_cold mV  CPU at tt s
+   ==========================  ==============  ===================  ==========
+   gear, 50 ps (as in CI)      +19.4           +14.5                67
+   gear, 10 ps                 +7.6                                 82
+   gear, 5 ps                  +1.2                                 137
+   trap, 50 ps                 -13.1                                59
+   trap, 20 ps                 -2.3                                 62
+   trap, 15 ps                 +1.0            -1.4                 71
+   trap, 12 ps                 -0.2                                 75
+   trap, 10 ps                 +0.1            +0.7                 99
+   ==========================  ==============  ===================  ==========
+
+   One code is about 7 mV at tt, so the decision runs in CI had read the comparator's crossing
+   almost three codes high. That is the systematic part of the large offsets under mismatch
+   (Comparator decision against the mixer gates under mismatch): every sample settled above the
+   gates' code, by three or four codes where the second window was needed. Looser vntol and
+   abstol made the error larger, and trtol 1 with trap at 50 ps was right but no cheaper than
+   10 ps. The decision runs now use trap at 12 ps. The IQ phase runs use it too, because trap
+   at 10 ps read within 0.01 degree of gear at 1 ps around 90 degrees, where gear at 5 ps was
+   0.18 degree off, and the dtc sweep uses trap at 10 ps, which read the same per-code phases
+   as gear at 5 ps within 0.2 degree for 267 s of CPU against 590 s at tt.
+
+   The detection decks (detect and the whole-circuit run) moved from gear at 25 ps to trap at
+   12 ps as well. Rerun from the detect deck of that CI run at tt (code 152), the four loads read
+   1.532 degrees and 0.0144 of worst error with trap at 12 ps, 1.494 and 0.0141 with trap at 4 ps
+   and reltol 1e-4, and 1.772 and 0.0140 with gear at 25 ps as in CI. Trap took 390 s of CPU
+   against 480 s.
+
+   The first iqcal run at tt with trap at 10 ps (``signoff sim`` iqcal at tt,
+   build/signoff/iqcal-trap) found the crossing at the gates' own code 150, where vxn - vx read
+   0.08 mV when entered from 148 and -0.51 mV after the half-range jump, so the two decided
+   differently and the flip count was three. At 12 ps, the setting kept, the same code read -0.16
+   and -0.71 mV, both decided 0, and the run settled at 149 with one flip and 0.854 degree of IQ
+   phase error (build/signoff/iqcal-mc-trap). Over the last 45 ns before STROBE the pd difference
+   still drifts by 0.3 to 0.4 mV towards an end value that depends on the code the slot came
+   from, far slower than the pd's 6 ns pole, so the LO itself is still moving after bit 7
+   switches. This is the floating plates of the third DTC (DTC, attempt 3; RV-20): a jump that
+   switches bit 7 leaves the phase about 0.05 degree off for longer than a bit, and the flip count
+   can read three whenever the crossing lies that close to a code. In the eight mismatch samples
+   of that run, sample 3 read codes 150 and 151 about 2 mV apart in its two windows, for the same
+   reason.
+
+   The detection decks (detect and the whole-circuit run) moved from gear at 25 ps to trap at
+   12 ps as well. Rerun from the detect deck of that CI run at tt (code 152), the four loads read
+   1.532 degrees and 0.0144 of worst error with trap at 12 ps, 1.494 and 0.0141 with trap at 4 ps
+   and reltol 1e-4, and 1.772 and 0.0140 with gear at 25 ps as in CI. Trap took 390 s of CPU
+   against 480 s.
+
+   The first iqcal run at tt with trap (``signoff sim`` iqcal at tt, build/signoff/iqcal-trap)
+   found the crossing at the gates' own code 150, with vxn - vx at 0.08 mV there when entered
+   from 148, and settled there with 0.23 degree of IQ phase error. The half-range jump into code
+   150 read -0.51 mV and decided the other way, so the row's flip count is three. Over the last
+   45 ns before STROBE the pd difference still drifts by about 0.3 mV in the search slot and
+   0.4 mV after the jump, each towards its own end value, far slower than the pd's 6 ns pole, so
+   the LO itself is still moving after bit 7 switches. This is the floating plates of the
+   third DTC (DTC, attempt 3; RV-20): a jump that switches bit 7 leaves the phase 0.05 degree
+   off for longer than a bit. The flip rows wait on the DTC with the dtc rows.
 
 Power-down measurement window
    The first power-down run at ff_hot read 29.9 uA with CLK held 50 ns after EN fell and 4.4 uA
@@ -418,9 +514,12 @@ Comparator decision against the mixer gates under mismatch
    code with 0.33 to 0.78 degrees of IQ phase error, and four needed a second window and settle
    three or four codes above it, with 1.77 to 2.49 degrees. All the large offsets have the same
    sign, and the nominal run settles one code above too, so part of it is systematic rather than
-   random. A suspect is the mixer gate's coupling network (cap_cmim and a 49 kohm rppd), whose
-   phase the pd taps do not see, together with the kit's rppd mismatch, whose mean is one sigma
-   (RV-16). This has not been traced.
+   random. Most of it was the integrator: gear at a 50 ps step read the pd output almost three
+   codes high (Bench cost, Integrator error in the phase detector's output). Rerun with trap at
+   12 ps (``signoff sim`` iqcal at tt with 8 samples, build/signoff/iqcal-mc-trap), every sample
+   flips exactly once, six settle within one code of the gates' code with 0.003 to 0.803 degree
+   of IQ phase error, and two needed a second window: sample 3 settled two codes above with 1.400
+   degrees and sample 6 four codes below with 1.835. The offsets now fall on both sides.
 
 Code search window at ff_cold
    The detect bench at ff_cold stopped in its code search with "window is shorter than one
@@ -453,13 +552,21 @@ Length of the whole-circuit run
    deck alone runs at reltol 2e-3, which took a fifth off a 20 ns comparison run of the top with
    the LO edges unmoved to 0.01 ps. No CI run has timed the change yet.
 
-Operating point of the whole circuit at ss_cold (open)
+Operating point of the whole circuit at ss_cold
    In the CI run of commit 9c672e0 the whole-circuit run at ss_cold stopped before its transient:
    dynamic and true gmin stepping and source stepping all failed ("Transient op failed, timestep
-   too small"). The deck starts with EN low, so every block is disabled at the operating point,
-   unlike the detect deck, which starts enabled and got past its operating point at the same
-   corner. Nodes that the disabled blocks leave to leakage alone are the suspects; this has not
-   been traced.
+   too small"). The deck starts with EN low. A disabled TIA is an inverter with Rf from its
+   output to its input, stacked between an open header and an open footer, so its node rests
+   where the two leakages balance, with a conductance far below 1e-13 S at -40 C (about 0.48 V
+   there, 1.0 to 1.2 V at the other corners). The gm halves and the mixer's bias replica are
+   built the same way. Newton's current tolerance of 1 pA is larger than the current that sets
+   these nodes, so ngspice could not pin them. Enabling the receive path, or a 1 Tohm shunt on
+   any one of those stages, let the operating point converge, so it was a margin, not one bad
+   stage. Each of these stages now has a 0.5/0.13 um NMOS gated by its enb that pulls it to vss
+   when off: the operating point with EN low converges at all five corners, with bench sources
+   and with the co-simulated logic, and the enabled operating point moved by less than 1 uV
+   (scratch op runs, /tmp/function-op). The pull-downs add about 0.34 uA of header leakage at
+   ff_hot by the operating point.
 
 Cost of the co-simulated logic
    The whole-circuit run at tt spent about 60 minutes of CPU with the logic in d_cosim, where the
@@ -494,6 +601,15 @@ CPU time of a run
    and startup) end with a shell line that reads the same for their own ngspice process. Each run
    folder keeps the figures in ``ngspice_cpu.txt``, and ``make cputime`` adds them up. A dtc run
    at tt recorded 268.7 s against 269.1 s of elapsed time, with a core to itself.
+
+Power-down run on a faster system clock (not kept)
+   The power-down run spends most of its CPU on the synthesised logic's transistors during the
+   search. We ran the search on a 128 MHz CLK_SYS and returned to 32 MHz 90 ns before EN fell,
+   which shortened the run from 1.37 to 0.67 us (``signoff sim`` pdown at ff_hot,
+   build/signoff/pdown-fast). It took 861 s of CPU against 998 s in CI, because the logic's cost
+   follows its clock edges rather than the simulated time, and the two held windows then
+   differed by 1.34 uA against 0.08 uA, so the current had not settled as well. The bench keeps
+   its own clock.
 
 Benches and measurements
 ------------------------
