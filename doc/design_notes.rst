@@ -669,5 +669,30 @@ Crossed corners
    running, at all fifteen crossed corners of ``signoff/crossed/decal_crossed.toml``: the loop
    margins are 77.7 to 105.8 degrees (worst at sf_cold_low) and start-up takes 277.8 to 421.1 ns
    (worst at ff_cold_wcs), every node ending within 3.1 uV of its operating point. Both hold their
-   rows. The dtc, pd and comparator benches have not been run at the crossed corners yet, because
-   the DTC is still open at the locked slow corners.
+   rows.
+
+   The block benches of the phase detector, comparator, mixer and gm then ran at the same fifteen
+   corners (``signoff sim signoff/crossed/decal_crossed.toml`` with each bench, folders
+   build/signoff/crossed-pd_settle, -comp_decide, -mixer_conduction and -gm_harmonic), and every
+   figure holds its limit. The worst cases:
+
+   ================  =================================================  ============
+   bench             worst figure (limit)                               corner
+   ================  =================================================  ============
+   pd_settle         residue 0.0033 deg (0.1)                           ff_cold_wcs
+   pd_settle         ripple 0.0145 deg (0.05), offset 0.067 deg (0.3)   ff_cold_typ
+   comp_decide       decision in 4.79 ns (5), no sign error at 1 mV     ss_cold_typ
+   mixer_conduction  conduction 48.46% (45 to 55)                       sf_cold_low
+   mixer_conduction  conduction 51.20% (45 to 55)                       fs_hot_low
+   mixer_conduction  peak gate-source voltage 1.10 V (1.5)              sf_cold_high
+   gm_harmonic       third harmonic 0.030% (1)                          ss_cold_typ
+   ================  =================================================  ============
+
+   The pd offset at 5 ps carries about 0.06 degree of integrator error: two reruns at 2 ps read
+   0.006 degree at ff_cold_typ and ff_cold_wcs, with the residue and ripple unchanged. The
+   comparator keeps only 0.21 ns to its 5 ns budget at ss_cold_typ, as at the locked ss_cold
+   (4.87 ns). The mixer gates reach 1.62 to 1.73 V to ground at the seven 1.32 V corners, while
+   their gate-source voltage stays at 1.10 V at most, because the gate is high only while the
+   channel conducts. The four benches took 108.5 CPU minutes in all, 84.4 of them in pd_settle.
+   The dtc bench has not been run at the crossed corners, because the DTC is still open at the
+   locked slow corners.

@@ -114,7 +114,7 @@ Two commands do all the set-up on a fresh machine (Debian, as root, with the kit
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: the detect bench at tt, then the detected Gamma of the four loads beside the true ones |
-| `make test` | the unit tests, the logic test in Icarus, and `signoff run` on each configuration in `signoff/` |
+| `make test` | the unit tests, the logic test in Icarus, the drawn phase detector (`make layout`), and `signoff run` on `signoff/decal.toml` and `signoff/drawn/pd.toml` |
 
 Other targets: `make blocks` runs the block benches that no row names (refnet large-signal, mixer
 conduction, gm harmonics, pd settling, comparator decisions) at their worst corners,
@@ -127,7 +127,7 @@ samples at ss_hot and ff_cold, and `make cputime` prints the ngspice CPU of ever
 `build/signoff`. None of these runs in CI.
 
 The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45,
-Icarus Verilog and Yosys. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
+Icarus Verilog, Yosys, KLayout and Netgen. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which
 CI prints.
 
@@ -149,6 +149,6 @@ from the refnet AC run at tt in `python/decal/data/refnet_tt.json`, written by
 | `rtl/` | the search logic, its synthesis script and its Icarus test |
 | `layout/` | the KLayout script that draws the phase detector from the kit's PCells (`make layout`) |
 | `python/decal/` | readout, measurements, bench decks, table generators and the phasor budget |
-| `signoff/` | `decal.toml`, the copy of the locked limits, and `pending`; `drawn/` holds the drawn phase detector's own configuration (`make drawn`) and `crossed/` the crossed corners (`make crossed`), neither in CI |
+| `signoff/` | `decal.toml`, the copy of the locked limits, and `pending`; `drawn/` holds the drawn phase detector's own configuration (`make drawn`, also run by `make test`) and `crossed/` the crossed corners (`make crossed`, not in CI) |
 | `tests/` | unit tests, `tests/cases/`, `tests/faults/` |
 | `doc/` | datasheet, design notes, design review, plots |
