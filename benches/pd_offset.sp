@@ -33,5 +33,6 @@ let slope_mv_deg = 1000*abs(slope)
 echo "offset_deg = $&offset_deg"
 echo "offset_mv = $&offset_mv"
 echo "slope_mv_deg = $&slope_mv_deg"
+shell python3 -m decal.cputime probe ngspice_cpu.txt
 .endc
 .end
