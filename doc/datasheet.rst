@@ -81,11 +81,11 @@ step settles to 1% of the CAL reference within 40 ns into that load.
 Performance
 -----------
 
-From the CI run of commit 9c672e0 (2026-12-20 at 16:17 UTC), on the schematic, copied from
+From the CI run of commit e88daef (2026-12-20 at 21:34 UTC), on the schematic, copied from
 signoff's own table. The nominal rows at every corner read "not measured" while any corner gives
 no figure. Their figures at the corners that ran, and the reasons for the missing corners, are in
-the README's results section. The whole circuit at tt settled at code 152 with DONE 0.939 us
-after EN and read the four loads within 1.617 degrees and 0.0128. Each TIA output drives 0.5 pF
+the README's results section. The whole circuit at tt settled at code 149 with DONE 0.939 us
+after EN and read the four loads within 1.398 degrees and 0.0132. Each TIA output drives 0.5 pF
 in every figure.
 
 .. list-table::
@@ -99,9 +99,9 @@ in every figure.
      - Status
    * - IQ phase error after calibration at the settled code, at the mixer gates
      - at most 6
-     - 2.493
+     - 1.835
      - deg
-     - tt sample 3
+     - tt sample 6
      - met on the schematic
    * - IQ phase error after calibration at the settled code, nominal run at every corner
      - at most 6
@@ -147,9 +147,9 @@ in every figure.
      - not measured
    * - detected phase error after calibration, worst of four phases at |Gamma| 0.5
      - at most 20
-     - 1.775
+     - 1.098
      - deg
-     - tt sample 3
+     - tt sample 2
      - met on the schematic
    * - detected phase error after calibration at |Gamma| 0.5, nominal run at every corner
      - at most 20
@@ -159,9 +159,9 @@ in every figure.
      - not measured
    * - detected magnitude error after calibration, worst of four phases at |Gamma| 0.5
      - at most 0.1
-     - 0.01615
+     - 0.02047
      -
-     - tt sample 1
+     - tt sample 2
      - met on the schematic
    * - detected magnitude error after calibration at |Gamma| 0.5, nominal run at every corner
      - at most 0.1
@@ -183,43 +183,43 @@ in every figure.
      - not measured
    * - detection-mode supply power
      - at most 4
-     - 3.901
+     - 3.887
      - mW
      - tt
      - met on the schematic
    * - detection-mode supply power, stretch goal
      - at most 2
-     - 3.901
+     - 3.887
      - mW
      - tt
      - missed on the schematic (stretch)
    * - supply current with every block powered down, clocks and PA drive running
      - at most 10
-     - 4.171
+     - 4.364
      - uA
      - ff_hot
      - met on the schematic
    * - whole circuit from enable: search, reference, four phases; detected phase error
      - at most 20
-     - 1.617
+     - 1.398
      - deg
      - tt
      - met on the schematic
    * - whole circuit from enable at every corner; detected phase error
      - at most 20
-     -
+     - 148.1
      - deg
-     -
-     - not measured
+     - ss_hot
+     - missed on the schematic
    * - worst loop phase margin of the TIAs and the self-biased gm stage
      - at least 60
-     - 80.79
+     - 80.78
      - deg
      - ss_cold
      - met on the schematic
    * - self-biased nodes within 1% of VDD of their final value after enable, from either rail
      - at most 1000
-     - 430.62
+     - 430.59
      - ns
      - ss_cold
      - met on the schematic
@@ -271,7 +271,7 @@ Plots
 
 All three are made by ``python -m decal.plots`` from the folders of a CI run. The detected
 against the true Gamma of the four loads, in the detect bench and in the whole-circuit run at tt,
-come from the run of commit 9c672e0. The DTC phase against code comes from the run of commit
+come from the run of commit e88daef. The DTC phase against code comes from the run of commit
 004899c, because in the later run the dtc bench found codes that had not settled and gave no
 sweep.
 

@@ -694,5 +694,11 @@ Crossed corners
    (4.87 ns). The mixer gates reach 1.62 to 1.73 V to ground at the seven 1.32 V corners, while
    their gate-source voltage stays at 1.10 V at most, because the gate is high only while the
    channel conducts. The four benches took 108.5 CPU minutes in all, 84.4 of them in pd_settle.
-   The dtc bench has not been run at the crossed corners, because the DTC is still open at the
-   locked slow corners.
+   The dtc bench of the third DTC attempt then ran at the same fifteen corners (``signoff sim``
+   dtc, build/signoff/crossed-dtc, 77.6 CPU minutes) and gives no figure at any of them, as at
+   the locked corners. At the 1.08 V corners with slow or skewed transistors (sf and fs at the low
+   supply, ss_cold_typ, ss_hot_typ, ss_hot_bcs) the chain passes no clock. Everywhere else a code
+   was still moving when it was read: code 128 by 0.56 to 1.52 degrees at sf and fs at 1.32 V and
+   at ff_hot_low, and codes 64 or 192 by 0.46 to 0.69 degrees at the fast corners with typical or
+   slow passives. This chain fails on the supply and transistor speed at the slow end, and on its
+   floating plates wherever it runs.

@@ -204,8 +204,8 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - Each code is held until two successive windows agree; off plates held near a reference.
      - The dtc bench now reads the last two periods of every code and fails when they differ by
        more than 0.1 degree (``tests/test_dtc_post.py`` plants an unsettled code). At tt the third
-       attempt's code 128 moves 5.07 degrees between them, so the bench gives no figure (``signoff
-       sim`` dtc at tt). The fourth attempt holds its plates, but a 16-node chain needs five to six
+       attempt's code 128 moves 5.11 degrees between them, so the bench gives no figure (CI run of
+       e88daef, with trapezoidal integration). The fourth attempt holds its plates, but a 16-node chain needs five to six
        periods a code. Open.
    * - RV-4
      - The iq_flip window is centred on the gates' code, so a comparator that crosses more than two
@@ -215,8 +215,11 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
        decisions change once, print the offset from the gates' code.
      - ``decal.iqcal.centre_window`` with unit tests whose crossing lies outside the first window
        and whose window may not move more than twice; the bench prints windows and
-       offset_from_gates_codes. At tt the nominal run settled one code from the gates' code with
-       one flip (``signoff sim`` iqcal at tt). Fixed.
+       offset_from_gates_codes. With the decision runs on trapezoidal integration at 12 ps, the
+       nominal run at tt settled one code below the gates' code with one flip, and all eight
+       samples flip once, six of them within one code of the gates' code (``signoff sim`` iqcal at
+       tt with 8 samples, build/signoff/iqcal-mc-trap). Part of the earlier offsets was the
+       integrator's own (design notes, Integrator error in the phase detector's output). Fixed.
    * - RV-5
      - Rows with samples were judged at tt alone.
      - serious
@@ -227,8 +230,11 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - The whole-circuit bench refused to run off tt and raised its own priority.
      - serious
      - Remove both.
-     - benches/function.py has neither; the function row runs at all five corners in CI. Fixed.
-       Each run costs more than the 15 CPU minutes a run (see RV-19).
+     - benches/function.py has neither; the function row runs at all five corners in CI. Its
+       operating point at ss_cold failed with EN low until the TIA, gm and mixer-replica stages
+       got enable-gated pull-downs; the run at ss_cold now reaches code 255, because the DTC
+       passes no clock there (``signoff sim`` function at ss_cold, build/signoff/function-trap).
+       Fixed. Each run costs more than the 15 CPU minutes a run (see RV-19).
    * - RV-7
      - CPU was read from wall time, and detect spent a 400 ns lead-in without the LO.
      - moderate
@@ -286,8 +292,8 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - Detection power was 3.78 mW against 4, with 5% margin.
      - moderate
      - At most 3.6 mW on the schematic.
-     - In the CI run detect at tt reads 3.901 mW with the logic (limit 4 mW), with the heavier
-       pd taps. The receive path is at 0.89 mW; the third DTC attempt draws 3.07 mW in its bench.
+     - In the CI run of e88daef detect at tt reads 3.887 mW with the logic (limit 4 mW), with the
+       heavier pd taps. The receive path is at 0.89 mW; the third DTC attempt draws 3.07 mW in its bench.
        Open.
    * - RV-15
      - The review table claimed runs that gave no figure.
@@ -318,8 +324,10 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - The CPU budget did not add up.
      - moderate
      - Function at 15 minutes, drawn cells in the table, faults inside the 300.
-     - CI prints every run's CPU and the total. In the CI run the rows used 683.8 CPU minutes
-       before the faults, and 22 runs exceeded 15 minutes (README). Open.
+     - CI prints every run's CPU and the total. In the CI run of e88daef the rows used 595.5 CPU
+       minutes before the faults and 643.1 with them, and 21 runs exceeded 15 minutes, the
+       whole-circuit runs at 37 to 40 each (README). The dtc sweep on trapezoidal integration
+       costs half of what it did. Open.
    * - RV-20
      - Off plates pulled to VDD overstress the switches.
      - moderate

@@ -25,37 +25,38 @@ comparator, so that no trim is needed.
 ## Results
 
 The table below is signoff's own table (`spec/table.md`) from one `.ci/run` in a fresh clone of
-commit 9c672e0, started 2026-12-20 at 16:17 UTC on this project's eight-core machine. Its last
-line was SIGNOFF OPEN: every row that failed stands in `signoff/pending`, so nothing is signed off
-yet. Every figure comes from the schematic with estimated wire loads. The phase detector is drawn
-(`make layout`, `make drawn`), with no DRC errors and an LVS match, but it is checked in its own
-configuration outside CI, and no bench of the main configuration simulates its extracted netlist.
-Rows with mismatch samples are judged at tt over their samples. Each row that the specification
-binds at every corner also has a nominal row at all five corners, which reads "not measured"
-while any corner gives no figure.
+commit e88daef, started 2026-12-20 at 21:34 UTC on this project's eight-core machine. Its last
+line for the main configuration was SIGNOFF OPEN: every row that failed stands in
+`signoff/pending`, so nothing is signed off yet. Every figure comes from the schematic with
+estimated wire loads. The drawn phase detector passed its own configuration in the same run
+(SIGNOFF PASS: 0 DRC errors, an LVS match, an extracted offset of 0.020 to 0.079 degrees against
+0.3, and its planted layout fault caught), but no bench of the main configuration simulates its
+extracted netlist yet. Rows with mismatch samples are judged at tt over their samples. Each row
+that the specification binds at every corner also has a nominal row at all five corners, which
+reads "not measured" while any corner gives no figure.
 
 The DTC in CI is still the third attempt, a six-stage RC chain. At ss_cold and ss_hot it stops
 passing the 2.4 GHz clock, so the iqcal, detect and dtc benches find no LO component there, and
-the whole-circuit run at ss_cold fails at its operating point. The dtc bench now holds each code
-until its last two LO periods agree within 0.1 degree, and this chain's floating bank plates fail
-that at every corner where it runs (code 128 moves 5.07 degrees at tt, code 64 about 0.6 degrees
-at ff_cold and ff_hot), so the dtc rows read no figure. The fourth attempt (design notes, DTC)
-passes the clock at every corner but misses the fast corners and the power row, and is kept on
-a branch. The figures of the nominal runs below are read from the same run's bench logs.
+the whole-circuit runs end at code 255. The dtc bench holds each code until its last two LO
+periods agree within 0.1 degree, and this chain's floating bank plates fail that at every corner
+where it runs (code 128 moves 5.11 degrees at tt, 0.60 at ff_cold, code 64 0.56 at ff_hot), so
+the dtc rows read no figure. The fourth attempt (design notes, DTC) passes the clock at every
+corner but misses the fast corners and the power row, and is kept on a branch. The figures of
+the nominal runs below are read from the same run's bench logs.
 
 | Nominal run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IQ phase error at the settled code (deg) | 0.767 at code 152 | no LO | no LO | 0.577 at code 217 | 1.923 at code 220 |
+| IQ phase error at the settled code (deg) | 0.854 at code 149 | no LO | no LO | 0.601 at code 214 | 0.008 at code 215 |
 | comparator flips over the codes visited | 1 | no LO | no LO | 1 | 1 |
-| dtc bench | code 128 unsettled (5.07 deg) | no LO | no LO | code 64 unsettled (0.62 deg) | code 64 unsettled (0.57 deg) |
-| detected phase error (deg) | 1.772 | no LO | no LO | 3.993 | 5.414 |
-| detected magnitude error | 0.0140 | no LO | no LO | 0.0307 | 0.0438 |
-| TIA settling (ns) | 22.42 | no LO | no LO | 16.62 | 19.38 |
-| whole circuit: detected phase error (deg) | 1.617 at code 152 | operating point fails | 139.1 at code 255 | 3.908 at code 217 | 5.442 at code 220 |
+| dtc bench | code 128 unsettled (5.11 deg) | no LO | no LO | code 128 unsettled (0.60 deg) | code 64 unsettled (0.56 deg) |
+| detected phase error (deg) | 1.095 | no LO | no LO | 3.589 | 5.455 |
+| detected magnitude error | 0.0127 | no LO | no LO | 0.0310 | 0.0431 |
+| TIA settling (ns) | 22.49 | no LO | no LO | 16.59 | 19.43 |
+| whole circuit: detected phase error (deg) | 1.398 at code 149 | 133.9 at code 255 | 148.1 at code 255 | 3.533 at code 214 | 5.515 at code 215 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IQ phase error after calibration at the settled code, at the mixer gates | at most 6 | 2.493 | deg | tt sample 3 | 0.334 | 2.493 | met on the schematic |
+| IQ phase error after calibration at the settled code, at the mixer gates | at most 6 | 1.835 | deg | tt sample 6 | 0.003 | 1.835 | met on the schematic |
 | IQ phase error after calibration at the settled code, nominal run at every corner | at most 6 |  | deg |  |  |  | not measured |
 | comparator decisions change exactly once, between the settled code and one neighbour | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | comparator decisions change exactly once, nominal run at every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
@@ -63,19 +64,19 @@ a branch. The figures of the nominal runs below are read from the same run's ben
 | Q-to-I phase range covers 90 degrees, nominal run at every corner | at least 0 |  | deg |  |  |  | not measured |
 | largest phase step between adjacent DTC codes | at most 3 |  | deg |  |  |  | not measured |
 | largest phase step between adjacent DTC codes, nominal run at every corner | at most 3 |  | deg |  |  |  | not measured |
-| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.775 | deg | tt sample 3 | 1.064 | 1.775 | met on the schematic |
+| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.098 | deg | tt sample 2 | 0.5585 | 1.098 | met on the schematic |
 | detected phase error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 20 |  | deg |  |  |  | not measured |
-| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.01615 |  | tt sample 1 | 0.01218 | 0.01615 | met on the schematic |
+| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.02047 |  | tt sample 2 | 0.01358 | 0.02047 | met on the schematic |
 | detected magnitude error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 0.1 |  |  |  |  |  | not measured |
 | detected magnitude error, stretch goal | at most 0.05 |  |  |  |  |  | not measured (stretch) |
 | TIA outputs settle after each load step | at most 40 |  | ns |  |  |  | not measured |
-| detection-mode supply power | at most 4 | 3.901 | mW | tt | 3.901 | 3.901 | met on the schematic |
-| detection-mode supply power, stretch goal | at most 2 | 3.901 | mW | tt | 3.901 | 3.901 | missed on the schematic (stretch) |
-| supply current with every block powered down, clocks and PA drive running | at most 10 | 4.171 | uA | ff_hot | 4.171 | 4.171 | met on the schematic |
-| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 | 1.617 | deg | tt | 1.617 | 1.617 | met on the schematic |
-| whole circuit from enable at every corner; detected phase error | at most 20 |  | deg |  |  |  | not measured |
-| worst loop phase margin of the TIAs and the self-biased gm stage | at least 60 | 80.79 | deg | ss_cold | 80.79 | 103.55 | met on the schematic |
-| self-biased nodes within 1% of VDD of their final value after enable, from either rail | at most 1000 | 430.62 | ns | ss_cold | 279.12 | 430.62 | met on the schematic |
+| detection-mode supply power | at most 4 | 3.887 | mW | tt | 3.887 | 3.887 | met on the schematic |
+| detection-mode supply power, stretch goal | at most 2 | 3.887 | mW | tt | 3.887 | 3.887 | missed on the schematic (stretch) |
+| supply current with every block powered down, clocks and PA drive running | at most 10 | 4.364 | uA | ff_hot | 4.364 | 4.364 | met on the schematic |
+| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 | 1.398 | deg | tt | 1.398 | 1.398 | met on the schematic |
+| whole circuit from enable at every corner; detected phase error | at most 20 | 148.1 | deg | ss_hot | 1.398 | 148.1 | missed on the schematic |
+| worst loop phase margin of the TIAs and the self-biased gm stage | at least 60 | 80.78 | deg | ss_cold | 80.78 | 103.54 | met on the schematic |
+| self-biased nodes within 1% of VDD of their final value after enable, from either rail | at most 1000 | 430.59 | ns | ss_cold | 280.06 | 430.59 | met on the schematic |
 | calibration complete after enable, full binary search on the model | at most 5 |  | us |  |  |  | not measured |
 | IQ phase after calibration, model against transistors at the same corner | at most 3 |  | deg |  |  |  | not measured |
 | failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -84,26 +85,30 @@ a branch. The figures of the nominal runs below are read from the same run's ben
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-In the whole-circuit run at tt the search settled at code 152 with DONE 0.939 us after EN, and
-the four loads read within 1.617 degrees and 0.0128 of their true Gamma. The settling row reads
-"not measured" only because the slow corners give no detect figure; the three corners that run
-settle in 16.6 to 22.4 ns into the 0.5 pF load. Every one of the eight IQ mismatch samples flips
-exactly once over the codes it visited; four of them needed a second window, three or four codes
-above the gates' code.
+The transient benches that judge the phase detector's output now integrate with the
+trapezoidal method at a 10 to 12 ps maximum step. Gear at a 50 ps step, used before, read the pd
+output almost three codes high at tt, which was the systematic part of the offsets that earlier
+runs showed between the comparator's crossing and the gates' 90 degrees (design notes, Bench
+cost). In this run every one of the eight IQ mismatch samples flips exactly once, six of them
+within one code of the gates' code, and the whole circuit at tt settled at code 149 with DONE
+0.939 us after EN. Its operating point with EN low now converges at ss_cold too, because the
+disabled receive-path stages are held at vss.
 
-The spec check took 5975 s, and its ngspice runs used 683.8 CPU minutes (user and system time
-of each ngspice process): iqcal 239.7 over 13 runs, detect 191.0 over 9, function 146.7 over 5,
-dtc 88.1 over 9, pdown 16.6, startup 1.6 and stab 0.1. That is more than twice the plan's 300 CPU
-minutes before the planted faults, and 22 runs exceed the plan's 15 minutes a run, the longest
-the whole-circuit run at ff_cold (45.2). During its first quarter hour other simulations of ours
-shared the machine. `.ci/run` prints the CPU of every run, the total and the wall time it means
-on eight and on two cores after the pending list.
+The spec check took 4939 s, and its ngspice runs used 595.5 CPU minutes (user and system time
+of each ngspice process): function 194.1 over 5 runs, iqcal 187.2 over 13, detect 138.2 over 9,
+dtc 56.4 over 9, pdown 17.6, startup 1.9 and stab 0.1. That is about twice the plan's 300 CPU
+minutes before the planted faults, and 21 runs exceed the plan's 15 minutes a run, the longest
+the whole-circuit run at ff_cold (40.3). Up to 40 runs shared the eight cores, which raises each
+run's CPU time against a run with a core to itself (a dtc run took 6.2 CPU minutes here and 4.5
+alone). `.ci/run` prints the CPU of every run, the total and the wall time it means on eight and
+on two cores after the pending list.
 
-Of the two planted faults, the clock-gate fault was caught by the power-down row, and the DTC
-bit-swap fault stays on the pending list, because dtc_step_corners reads no figure without it.
-With the faults (38.4 and 16.2 CPU minutes) the run used 738.4 ngspice CPU minutes, and
-`.ci/run` took 117 minutes of wall time (16:17:51 to 18:14:41 UTC), close to the two hours that
-CI allows. The log shows no "sign-off failed" line; the exit status itself was not recorded.
+Of the two planted faults of the main configuration, the clock-gate fault was caught by the
+power-down row, and the DTC bit-swap fault stays on the pending list, because dtc_step_corners
+reads no figure without it. With the faults (30.2 and 17.4 CPU minutes) the run used 643.1
+ngspice CPU minutes (the drawn pd's five offset runs recorded no time in that run; their deck now
+records it, 4.1 minutes in a `make drawn` run). `.ci/run` took 103 minutes of wall time (21:34:34
+to 23:17:35 UTC) and exited with status 0.
 
 ## Using it
 
