@@ -166,22 +166,20 @@ def pwl(levels, high):
     return " ".join(points)
 
 
-def bench(context, schedule, stop, saves, title, step, largest, method=None):
+def bench(context, schedule, stop, saves, title, step, largest):
     """A transient deck: dtc, pd, comp and the mixer as LO load, driven on SCHEDULE.
 
     SCHEDULE is a list of (time, code, strobe) steps. CLK comes through a kit buffer on its
     own supply; STROBE and the code bits come from bench sources behind 200 ohm, which gives
-    real edges without the cost of a buffer's devices in every run. METHOD overrides the
-    integration method of the signoff header.
+    real edges without the cost of a buffer's devices in every run. The deck integrates with
+    the trapezoidal method, in place of the signoff header's gear.
     """
     vdd = context["vdd"]
     netlist = pathlib.Path(context["netlist"]).read_text().lower()
     lines = [title, f".include {context['header']}", f".include {context['netlist']}"]
     if ".subckt sg13g2_buf_4" not in netlist:
         lines.append(f".include {spice.STDCELL_SPICE}")
-    if method:
-        lines.append(f".option method={method}")
-    lines += [".option num_threads=1", "",
+    lines += [".option method=trap", ".option num_threads=1", "",
               f"Vdd vdd 0 {vdd}", f"Vdrv vdrv 0 {vdd}", f"Ven en 0 {vdd}", f"Vmid mid 0 {vdd / 2}", "",
               f"Vck ck0 0 pulse(0 {vdd} 0 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
               "Xck clk ck0 vdrv 0 sg13g2_buf_4", ""]
@@ -210,7 +208,7 @@ def phases_at(context, codes, folder, name):
     schedule = [(0.0, codes[0], 0)] + [(start + index * step, code, 0) for index, code in enumerate(codes)]
     stop = start + len(codes) * step
     deck = bench(context, schedule, stop, GATES, f"iqcal DTC phase at {len(codes)} codes", 2e-12,
-                 TRAP_STEP, method="trap")
+                 TRAP_STEP)
     spice.run(deck, folder, name)
     data = spice.load_wrdata(pathlib.Path(folder) / "result.txt", ["gi", "gq"])
     return [phase_before(data["time"], data["gi"], data["gq"], FREQUENCY, start + (index + 1) * step)
@@ -243,7 +241,7 @@ def decide(context, center, folder, jump=True, name="decide", half_width=2):
     slots = plan(center, jump, half_width)
     steps, reads, stop = schedule_of(slots)
     deck = bench(context, steps, stop, DECISION_NODES, "iqcal comparator at preset codes",
-                 20e-12, TRAP_STEP, method="trap")
+                 20e-12, TRAP_STEP)
     spice.run(deck, folder, name)
     data = spice.load_wrdata(pathlib.Path(folder) / "result.txt", ["dec", "vx", "vxn"])
     if data["time"][-1] < reads[-1] - 1e-12:
