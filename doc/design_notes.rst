@@ -602,6 +602,26 @@ CPU time of a run
    folder keeps the figures in ``ngspice_cpu.txt``, and ``make cputime`` adds them up. A dtc run
    at tt recorded 268.7 s against 269.1 s of elapsed time, with a core to itself.
 
+Detect under mismatch at the rppd corners
+   ``make mismatch-corners`` ran detect with the tt samples' seeds at ff_cold and ss_hot
+   (build/signoff/mismatch-corners). At ff_cold the four samples settled at codes 209 to 224 and
+   read 2.93 to 3.26 degrees and 0.0259 to 0.0296 of worst error, against 3.589 and 0.0310 in
+   the nominal run, so mismatch does not add to the magnitude error there. At ss_hot the DTC
+   passes no clock, so there is no figure. The bench's power row reads nothing off tt, because
+   the logic's power is added at nominal tt alone.
+
+Benches on the drawn pd (trial)
+   The main configuration can simulate the drawn pd's extracted netlist by giving the pd its
+   own ``[[cell]]`` entry with ``layout``, the schematic without estimated wire capacitors and
+   ``parasitics = "c"``. A scratch configuration that does only that (not committed) ran the
+   iqcal bench at tt (``signoff sim`` iqcal at tt, build/signoff/iqcal-extracted): the gates'
+   code moved from 150 to 151, the run settled at 150 with one flip and 0.293 degree of IQ phase
+   error in one window, and the decision run took 605 s of CPU against 804 s on the schematic.
+   At code 150 the comparator decided 1 at -0.59 mV of pd difference, where on the schematic it
+   decided 0 at -0.16 mV, so something besides the pd's averaged difference (kickback onto the
+   extracted outputs, or the sampled value not being the strobed one) is worth at least 0.6 mV
+   there. This has not been traced, and the other benches have not been run on the drawn pd.
+
 Power-down run on a faster system clock (not kept)
    The power-down run spends most of its CPU on the synthesised logic's transistors during the
    search. We ran the search on a 128 MHz CLK_SYS and returned to 32 MHz 90 ns before EN fell,

@@ -317,8 +317,9 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - serious
      - Size the mismatch terms for a 3 sigma sum under 0.09; a make target runs detect at ss_hot
        and ff_cold with the samples' seeds.
-     - ``make mismatch-corners`` exists but has not been run, because detect gives no figure at
-       ss_hot (RV-1). A block Monte-Carlo of gm, TIA and mixer with the phasor model gives 0.088 at
+     - ``make mismatch-corners`` ran (build/signoff/mismatch-corners): at ff_cold the four samples
+       read 2.93 to 3.26 degrees and 0.0259 to 0.0296 of magnitude error, below the nominal run's
+       3.589 and 0.0310; at ss_hot detect gives no figure (RV-1). A block Monte-Carlo of gm, TIA and mixer with the phasor model gives 0.088 at
        the worst rppd corner (design notes, gm I/Q mismatch), an estimate. Open.
    * - RV-19
      - The CPU budget did not add up.
