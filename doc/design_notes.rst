@@ -565,8 +565,8 @@ Operating point of the whole circuit at ss_cold
    stage. Each of these stages now has a 0.5/0.13 um NMOS gated by its enb that pulls it to vss
    when off: the operating point with EN low converges at all five corners, with bench sources
    and with the co-simulated logic, and the enabled operating point moved by less than 1 uV
-   (scratch op runs, /tmp/function-op). The pull-downs add about 0.34 uA of header leakage at
-   ff_hot by the operating point.
+   (scratch op runs, /tmp/function-op). The pull-downs let the headers' full leakage flow: the
+   power-down current at ff_hot rose from 4.171 to 4.364 uA (CI runs of 9c672e0 and e88daef).
 
 Cost of the co-simulated logic
    The whole-circuit run at tt spent about 60 minutes of CPU with the logic in d_cosim, where the
