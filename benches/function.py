@@ -7,7 +7,7 @@ import numpy as np
 from decal import detection, spice
 
 EN_RISE = 40e-9
-DETECT_START = 1.04e-6      # DONE is due 0.95 us after EN at 32 MHz
+DETECT_START = 0.79e-6      # DONE is due 0.72 us after EN at 32 MHz
 
 
 def main():

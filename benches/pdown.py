@@ -6,17 +6,17 @@ from decal import spice, testbench
 
 LOGIC_NETLIST = spice.ROOT / "build" / "logic" / "decal_search.spice"
 
-# Time plan: calibrate with CLK held (DONE is due 0.95 us after EN), drop EN, let the
+# Time plan: calibrate with CLK held (DONE is due 0.72 us after EN), drop EN, let the
 # blocks discharge for 150 ns, measure with CLK held, then with CLK running. The PA starts
 # 20 ns before the first window, because its 2.4 GHz sets the run time. A second held window
 # before the first shows whether the current has settled.
 EN_RISE = 40e-9
-EN_FALL = 1.10e-6
-PA_START = 1.23e-6
-EARLY = (1.25e-6, 1.28e-6)
-HELD = (1.28e-6, 1.31e-6)
-CLOCK_START = 1.31e-6
-RUNNING = (1.34e-6, 1.37e-6)
+EN_FALL = 0.88e-6
+PA_START = 1.01e-6
+EARLY = (1.03e-6, 1.06e-6)
+HELD = (1.06e-6, 1.09e-6)
+CLOCK_START = 1.09e-6
+RUNNING = (1.12e-6, 1.15e-6)
 STOP = RUNNING[1]
 
 
@@ -37,7 +37,7 @@ def deck(context):
 {testbench.driven("en", f"pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + 2e-10:.6e} {vdd} {EN_FALL:.6e} {vdd} {EN_FALL + 2e-10:.6e} 0)")}
 Vcal cal 0 0
 
-* synthesised search logic on DECAL's own supply
+* routed search logic on DECAL's own supply
 Xlogic clk_sys rst_n en dec code7 code6 code5 code4 code3 code2 code1 code0
 + strobe en_dtc en_pd en_comp en_rx done vdd 0 decal_search
 

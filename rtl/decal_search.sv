@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
 // Binary search that sets the DTC code for 90 degrees between LOQ and LOI.
-// A rising EN powers the blocks up with the MSB trial code and waits 4 clocks, then each bit from
-// the MSB takes 3 clocks: STROBE is high for the last half clock of the bit, and on the edge that
-// ends it DEC = 1 keeps the bit and the next trial code goes out.
-// After the LSB the phase detector and comparator power down and DONE rises. EN low clears the
-// whole sequence at once, so any low pulse on EN restarts the search from the MSB.
+// A rising EN powers the blocks up with the MSB trial code and waits a clock, then each bit from
+// the MSB takes 3 clocks for bits 7 to 4 and 2 clocks for the rest: STROBE is high for the last
+// half clock of the bit, and on the edge that ends it DEC = 1 keeps the bit and the next trial
+// code goes out. After the LSB the phase detector and comparator power down and DONE rises,
+// 21 clocks after the blocks power up. EN low clears the whole sequence at once, so any low
+// pulse on EN restarts the search from the MSB.
 module decal_search (
     input  logic       clk_sys,
     input  logic       rst_n,
@@ -25,7 +26,13 @@ module decal_search (
     localparam logic [1:0] SEARCH = 2'd2;
     localparam logic [1:0] HOLD = 2'd3;
 
-    localparam logic [2:0] SETTLE_LAST = 3'd3;
+    localparam logic [2:0] SETTLE_LAST = 3'd0;
+
+    // The phase detector settles to 0.1 degree at ss_hot in 2.5 clocks after the code steps of
+    // bits 6 to 4 (64 to 16 codes), and in 1.5 clocks after the 8-code step of bit 3.
+    localparam logic [2:0] LAST_LONG_BIT = 3'd4;
+    localparam logic [1:0] LONG_BIT_CLOCKS = 2'd3;
+    localparam logic [1:0] SHORT_BIT_CLOCKS = 2'd2;
 
     logic       armed_n;
     logic       en_meta;
@@ -64,6 +71,10 @@ module decal_search (
         .GATE(en_sync | (state != IDLE))
     );
 
+    // clocks of the bit under test
+    logic [1:0] bit_clocks;
+    assign bit_clocks = (bit_index >= LAST_LONG_BIT) ? LONG_BIT_CLOCKS : SHORT_BIT_CLOCKS;
+
     // code with the bit under test decided by DEC
     assign kept = dec ? code : (code & ~(8'd1 << bit_index));
 
@@ -101,7 +112,7 @@ module decal_search (
 
                 SEARCH: begin
                     phase      <= last_clock ? 2'd0 : phase + 2'd1;
-                    last_clock <= (phase == 2'd1);
+                    last_clock <= !last_clock && (phase + 2'd2 == bit_clocks);
                     if (last_clock) begin
                         if (bit_index == 3'd0) begin
                             state       <= HOLD;
@@ -121,8 +132,8 @@ module decal_search (
     end
 
     // STROBE in the last half clock of each bit
-    // It rises on the falling edge, so the phase detector gets 2.5 clocks to settle after a code
-    // change and the comparator half a clock to decide. It falls with last_clock on the edge
+    // It rises on the falling edge, so the phase detector gets 2.5 or 1.5 clocks to settle after
+    // a code change and the comparator half a clock to decide. It falls with last_clock on the edge
     // that samples DEC, because the SR latch holds DEC through the comparator's reset.
     always_ff @(negedge clk_gated or negedge en_sync) begin
         if (!en_sync) strobe_reg <= 1'b0;

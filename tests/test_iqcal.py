@@ -1,7 +1,7 @@
 import pytest
 
 from decal.iqcal import (centre_window, crossing, flips, ordered_decisions, plan, previous_trial, pwl,
-                         schedule_of, search, settled_code, visited_flips)
+                         schedule_of, search, settled_code, strobe_delay, visited_flips)
 
 
 def test_previous_trial():
@@ -86,16 +86,36 @@ def test_plan_enters_each_code_from_its_previous_trial():
 
 
 def test_schedule_follows_the_search_timing():
-    steps, reads, stop = schedule_of([(100, 98, "search"), (228, 100, "jump")])
-    # entering code for a clock, then a three-clock bit with STROBE in its last half clock
+    steps, reads, stop = schedule_of([(100, 98, "search"), (228, 100, "jump"), (128, 64, "search")])
+    # entering code for a clock, then a two-clock bit with STROBE in its last half clock
     assert steps[:4] == [(0.0, 100, 0), (pytest.approx(15.625e-9), 100, 1),
-                         (pytest.approx(31.25e-9), 98, 0), (pytest.approx(109.375e-9), 98, 1)]
-    assert reads[0] == pytest.approx(125e-9)
-    # the jump's entering code is held a whole bit
-    assert steps[4] == (pytest.approx(125e-9), 228, 0)
-    assert steps[5] == (pytest.approx(203.125e-9), 228, 1)
-    assert reads[1] == pytest.approx(312.5e-9)
-    assert stop == pytest.approx(312.5e-9)
+                         (pytest.approx(31.25e-9), 98, 0), (pytest.approx(78.125e-9), 98, 1)]
+    assert reads[0] == pytest.approx(93.75e-9)
+    # the jump's entering code is held a whole long bit, and its code strobed on a long bit's time
+    assert steps[4] == (pytest.approx(93.75e-9), 228, 0)
+    assert steps[5] == (pytest.approx(171.875e-9), 228, 1)
+    assert steps[6] == (pytest.approx(187.5e-9), 100, 0)
+    assert steps[7] == (pytest.approx(265.625e-9), 100, 1)
+    assert reads[1] == pytest.approx(281.25e-9)
+    # bit 6 is a three-clock bit, like bits 7 to 4
+    assert steps[9] == (pytest.approx(296.875e-9), 128, 1)
+    assert steps[10] == (pytest.approx(312.5e-9), 64, 0)
+    assert steps[11] == (pytest.approx(390.625e-9), 64, 1)
+    assert stop == pytest.approx(406.25e-9)
+
+
+def test_strobe_delay_by_bit():
+    assert strobe_delay(128) == pytest.approx(78.125e-9)
+    assert strobe_delay(192) == pytest.approx(78.125e-9)
+    assert strobe_delay(64) == pytest.approx(78.125e-9)
+    assert strobe_delay(16) == pytest.approx(78.125e-9)
+    assert strobe_delay(48) == pytest.approx(78.125e-9)
+    assert strobe_delay(8) == pytest.approx(46.875e-9)
+    assert strobe_delay(33) == pytest.approx(46.875e-9)
+    assert strobe_delay(150) == pytest.approx(46.875e-9)
+    for code in (0, 256):
+        with pytest.raises(ValueError):
+            strobe_delay(code)
 
 
 def test_jump_unlike_its_twin_adds_two_flips():

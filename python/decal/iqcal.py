@@ -21,17 +21,21 @@ BITS = 8
 TOP = 2**BITS - 1
 HALF_RANGE = 2 ** (BITS - 1)
 
-# A bit lasts three clocks: the code is applied on a CLK_SYS edge, STROBE rises on the falling
-# edge 2.5 clocks later, and DEC is read on the edge that ends the bit, where STROBE falls.
-STROBE_DELAY = 2.5 * CLK_SYS
+# Bits 7 to 4 last three clocks and the others two, as in the search logic: the code is
+# applied on a CLK_SYS edge, STROBE rises on the falling edge half a clock before the bit ends,
+# and DEC is read on the edge that ends the bit, where STROBE falls.
+LONG_BIT_CLOCKS = 3
+SHORT_BIT_CLOCKS = 2
+FIRST_LONG_BIT = 4
 STROBE_WIDTH = 0.5 * CLK_SYS
 READ_DELAY = 0.5 * CLK_SYS
+LONG_STROBE_DELAY = LONG_BIT_CLOCKS * CLK_SYS - STROBE_WIDTH
 
-# The entering code is held one clock in place of the search's three, with its own strobe in
-# the last half clock, so the comparator resets at the same moment as in the search. The
-# entering code is at most a few codes from the slot before it, so the phase detector (slow
-# pole at most 8 ns) is within about 0.2 degree of it when the tested code goes out, and that
-# difference decays 78 ns more before STROBE. A longer hold would cost CPU for nothing.
+# The entering code is held one clock, with its own strobe in the last half clock, so the
+# comparator resets at the same moment as in the search. The entering code is at most a few
+# codes from the slot before it, so the phase detector (slow pole at most 8 ns) is within about
+# 0.2 degree of it when the tested code goes out, and that difference decays 47 ns more before
+# STROBE. A longer hold would cost CPU for nothing.
 ENTER_TIME = CLK_SYS
 
 # The pd output is a small difference of averaged XOR pulses, so the integrator's edge timing
@@ -62,6 +66,15 @@ def previous_trial(code):
     if low == HALF_RANGE:
         return None
     return (code & ~low) | (low << 1)
+
+
+def strobe_delay(code):
+    """Time from the code to STROBE when the search tests CODE, at its lowest set bit."""
+    if not 0 < code <= TOP:
+        raise ValueError(f"code {code} is never a trial of the search")
+    bit = (code & -code).bit_length() - 1
+    clocks = LONG_BIT_CLOCKS if bit >= FIRST_LONG_BIT else SHORT_BIT_CLOCKS
+    return clocks * CLK_SYS - STROBE_WIDTH
 
 
 def search(decide):
@@ -145,13 +158,16 @@ def schedule_of(slots):
     """Steps of (time, code, strobe), the time DEC is read in each slot, and the stop time."""
     steps, reads, time = [], [], 0.0
     for entering, code, kind in slots:
-        # the half-range jump enters from a code far from the slot before, so it gets a whole bit
-        hold = STROBE_DELAY + STROBE_WIDTH if kind == "jump" else ENTER_TIME
+        # The half-range jump enters from a code far from the slot before, so it gets a whole
+        # long bit, and its tested code is strobed on a long bit's schedule, because only the
+        # long bits follow steps of 16 codes and more.
+        hold = LONG_STROBE_DELAY + STROBE_WIDTH if kind == "jump" else ENTER_TIME
+        delay = LONG_STROBE_DELAY if kind == "jump" else strobe_delay(code)
         steps += [(time, entering, 0), (time + hold - STROBE_WIDTH, entering, 1)]
         time += hold
-        steps += [(time, code, 0), (time + STROBE_DELAY, code, 1)]
-        reads.append(time + STROBE_DELAY + READ_DELAY)
-        time += STROBE_DELAY + STROBE_WIDTH
+        steps += [(time, code, 0), (time + delay, code, 1)]
+        reads.append(time + delay + READ_DELAY)
+        time += delay + STROBE_WIDTH
     return steps, reads, time
 
 

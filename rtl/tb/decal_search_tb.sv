@@ -45,6 +45,26 @@ module decal_search_tb;
 
     always @(posedge dut.clk_gated) gated_edges = gated_edges + 1;
 
+    // STROBE 3.5 clocks after the MSB trial goes out with the enables, 2.5 after the trials of
+    // bits 6 to 4 and 1.5 after the others; the bit under test is the trial code's lowest set bit
+    realtime code_time = 0.0;
+    realtime strobe_wait;
+    realtime strobe_due;
+
+    always @(code) code_time = $realtime;
+
+    always @(posedge strobe) begin
+        strobe_wait = $realtime - code_time;
+        if (code[6:0] == 7'd0) strobe_due = 3.5 * 31.25;
+        else if (code[3:0] == 4'd0) strobe_due = 2.5 * 31.25;
+        else strobe_due = 1.5 * 31.25;
+        if (strobe_wait < strobe_due - 0.5 || strobe_wait > strobe_due + 0.5) begin
+            $display("FAIL strobe %0.2f ns after code %0d, due %0.2f ns, at %0t", strobe_wait, code,
+                     strobe_due, $realtime);
+            failures = failures + 1;
+        end else passes = passes + 1;
+    end
+
     // CODE moves only when EN clears it, when a restart sets the MSB trial, or once per strobe
     always @(posedge strobe) begin
         strobes_since_move = strobes_since_move + 1;
@@ -110,7 +130,7 @@ module decal_search_tb;
                 took = $realtime - enable_time;
                 $display("threshold %0d: code %0d, done %0.3f us after EN", level, code, took / 1000.0);
                 check("settled code", code == level - 1);
-                check("done time", took > 925.0 && took < 975.0);
+                check("done time", took > 706.0 && took < 756.0);
                 check("eight strobes", strobes == 8);
                 check("pd and comp off after done", !en_pd && !en_comp);
                 check("dtc and rx on after done", en_dtc && en_rx);
@@ -133,7 +153,7 @@ module decal_search_tb;
                 $display("%s: code %0d, done %0.3f us after EN", label, code, took / 1000.0);
                 check({"restart from the MSB, ", label}, restarts == restarts_expected);
                 check({"settled code, ", label}, code == level - 1);
-                check({"done time, ", label}, took > 925.0 && took < 975.0);
+                check({"done time, ", label}, took > 706.0 && took < 756.0);
             end
             begin
                 #5000;
