@@ -159,6 +159,40 @@ def test_worst_errors_in_both_orders():
     assert readout.worst_errors(detected[::-1], true[::-1]) == pytest.approx((15, 0.05))
 
 
+def test_matched_load_counts_its_magnitude_alone():
+    true = [polar(0.5, 45), 0j]
+    detected = [polar(0.48, 50), complex(0.03, 0.04)]
+    assert readout.errors(detected[1], true[1]) == (None, pytest.approx(0.05))
+    assert readout.worst_errors(detected, true) == pytest.approx((5, 0.05))
+    assert readout.worst_errors(detected[::-1], true[::-1]) == pytest.approx((5, 0.05))
+    # the matched load's magnitude error is not the worst here
+    assert readout.worst_errors([polar(0.4, 50), 0.01j], true) == pytest.approx((5, 0.1))
+
+
+def test_every_load_matched_gives_no_phase_figure():
+    with pytest.raises(readout.ReadoutError):
+        readout.worst_errors([0.01 + 0j, 0.02j], [0j, 0j])
+
+
+def test_detected_zero_of_an_unmatched_load_fails():
+    with pytest.raises(readout.ReadoutError):
+        readout.worst_errors([0j], [polar(0.5, 45)])
+
+
+def test_samples_at_one_phase():
+    time, vip, vin, vqp, vqn = captures(polar(0.02, 45))
+    at = np.array([10.25, 10.5]) * PERIOD
+    i, q = readout.samples(time, vip, vin, vqp, vqn, at)
+    assert i == pytest.approx(np.interp(at, time, vip - vin))
+    assert q == pytest.approx(np.interp(at, time, vqp - vqn))
+    with pytest.raises(readout.ReadoutError):
+        readout.samples(time, vip, vin, vqp, vqn, [50 * PERIOD])
+    with pytest.raises(readout.ReadoutError):
+        readout.samples(time, vip, vin, vqp[:-1], vqn, at)
+    with pytest.raises(readout.ReadoutError):
+        readout.samples(time, vip, vin, vqp, vqn, [])
+
+
 # missing or garbled inputs
 
 def test_missing_refnet_fails(tmp_path):

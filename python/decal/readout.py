@@ -145,12 +145,40 @@ def magnitude_error(measured, true):
     return abs(abs(measured) - abs(true))
 
 
+def errors(measured, true):
+    """Phase and magnitude error of one load. A matched load (true Gamma 0) has no phase, so
+    its phase error is None and only its magnitude error counts."""
+    phase = None if true == 0 else phase_error_deg(measured, true)
+    return phase, magnitude_error(measured, true)
+
+
 def worst_errors(measured, true):
-    """Worst phase and magnitude errors over matching lists of detected and true values."""
+    """Worst phase and magnitude errors over matching lists of detected and true values.
+
+    A matched load adds its magnitude error alone. With no load that has a phase, there is
+    no phase figure to give, and that raises.
+    """
     measured = list(measured)
     true = list(true)
     if not measured or len(measured) != len(true):
         raise ReadoutError("detected and true values do not pair up")
-    phase = max(phase_error_deg(m, t) for m, t in zip(measured, true))
-    magnitude = max(magnitude_error(m, t) for m, t in zip(measured, true))
-    return phase, magnitude
+    pairs = [errors(m, t) for m, t in zip(measured, true)]
+    phases = [phase for phase, _ in pairs if phase is not None]
+    if not phases:
+        raise ReadoutError("every true Gamma is zero, so no phase error can be judged")
+    return max(phases), max(magnitude for _, magnitude in pairs)
+
+
+def samples(time, vip, vin, vqp, vqn, at):
+    """I = VIP - VIN and Q = VQP - VQN at the times AT, as a sampling ADC would take them."""
+    time = _waveform("time", time)
+    if np.any(np.diff(time) <= 0):
+        raise ReadoutError("time does not increase")
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.size == 0 or np.any(at < time[0]) or np.any(at > time[-1]):
+        raise ReadoutError("a sampling time lies outside the waveform")
+    signals = {name: _waveform(name, values, time.size)
+               for name, values in (("vip", vip), ("vin", vin), ("vqp", vqp), ("vqn", vqn))}
+    i = np.interp(at, time, signals["vip"] - signals["vin"])
+    q = np.interp(at, time, signals["vqp"] - signals["vqn"])
+    return i, q

@@ -5,6 +5,8 @@ import pathlib
 import resource
 import shutil
 import subprocess
+import sys
+import time
 import tomllib
 
 import numpy as np
@@ -18,8 +20,16 @@ STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.
 LIMITS = ROOT / "signoff" / "decal.limits.toml"
 
 
+STARTED = time.monotonic()
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def progress(text):
+    """A progress line on stderr, stamped with the wall time since the bench imported this module."""
+    print(f"[{(time.monotonic() - STARTED) / 60:6.2f} min] {text}", file=sys.stderr, flush=True)
 
 
 def corners():
@@ -81,6 +91,9 @@ def run(deck, folder, name="run", timeout=4 * 3600):
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), HOME=str(folder))
     log_path = folder / f"{name}.log"
+    title = deck.split("\n", 1)[0].strip()
+    progress(f"ngspice {name} ({title}) starts")
+    began = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log_file:
         try:
@@ -91,6 +104,8 @@ def run(deck, folder, name="run", timeout=4 * 3600):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     cputime.record(folder / cputime.RECORD, seconds)
+    progress(f"ngspice {name} ends after {(time.monotonic() - began) / 60:.2f} min, "
+             f"{seconds / 60:.2f} CPU min")
     log = log_path.read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if line.lower().startswith("error") or "failed!" in line

@@ -1,5 +1,6 @@
 """Bench decks around the DECAL top: network, PA, loads, drivers and the detection time plan."""
 
+import math
 from dataclasses import dataclass, field
 
 from decal import spice
@@ -9,7 +10,10 @@ T_LO = 1 / F_LO
 T_SYS = 31.25e-9
 PA_DETECT = 0.49        # differential source amplitude for -6 dBm into a matched antenna
 PA_OFF_MODE = 0.977     # 0 dBm
-WINDOW = 36 * T_LO      # averaging window at the end of each state, whole LO periods
+# Averaging window at the end of each state, in whole LO periods. The settling measure takes its
+# final value from this window, and below 17 periods it read single-pole states that settle in
+# 45 ns as settled in 37 ns, so we keep 20.
+WINDOW = 20 * T_LO
 SETTLE = 40e-9          # the settling row; the averaging window starts after it
 SEGMENT = SETTLE + WINDOW
 STATES = ["zero", "cal", "load_45", "load_135", "load_225", "load_315"]
@@ -18,10 +22,18 @@ OUTPUT_LOAD = 0.5e-12   # the sampling input of the ADC on each TIA output
 
 @dataclass
 class Plan:
-    """When each detection state starts, and what the bench drives in it."""
+    """When each detection state starts, and what the bench drives in it.
+
+    Each state lasts SEGMENT and is captured over its last AVERAGING seconds.
+    """
     start: float
     states: list = field(default_factory=lambda: list(STATES))
-    segment: float = SEGMENT
+    segment: float = None
+    averaging: float = WINDOW
+
+    def __post_init__(self):
+        if self.segment is None:
+            self.segment = SETTLE + self.averaging
 
     def begin(self, index):
         return self.start + index * self.segment
@@ -34,7 +46,15 @@ class Plan:
         return self.end(len(self.states) - 1)
 
     def window(self, index):
-        return self.end(index) - WINDOW, self.end(index)
+        return self.end(index) - self.averaging, self.end(index)
+
+    def stop_text(self):
+        """The transient's stop time for a deck, in whole ps and never short of the last window.
+
+        A stop time printed to six digits rounds 4.8000000000000004e-07 down to 4.8e-07, and
+        the last state's window then ends past the data, so we round up and add a ps.
+        """
+        return f"{math.ceil(self.stop * 1e12) + 1}p"
 
 
 def pwl(points, edge=200e-12):
@@ -182,7 +202,7 @@ def detection_deck(context, plan, loads, title, code=None, logic_vvp=None, en_ri
         lines.append("set xtrtol=7")
     lines += [
         "save " + " ".join(saved),
-        f"tran 10p {plan.stop:.6e} 0 12p",
+        f"tran 10p {plan.stop_text()} 0 12p",
         "wrdata detect.txt " + " ".join(saved),
         "rusage all",
         ".endc",
