@@ -11,14 +11,13 @@ export PDK := ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the drawn phase detector, checked in its own analog configuration
-CONFIGS += signoff/drawn/pd.toml
+DRAWN_CONFIG := signoff/drawn/pd.toml
 CORNER ?= tt
 
-# Every run of a signoff check starts at once and the machine shares its cores among them, so
-# that the whole-circuit run, the longest, does not queue behind the rows that the limits list first.
-SIGNOFF_JOBS ?= 40
+# one signoff run a core; the whole-circuit rows come first in the limits, so the longest runs start first
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all install logic sim test pytest rtl-test signoff tables blocks budget crossed mismatch-corners cputime clean layout drawn
+.PHONY: all install logic sim test pytest rtl-test signoff tables blocks budget crossed mismatch-corners dtc-sweep cputime clean layout drawn
 
 all: sim
 
@@ -27,7 +26,7 @@ build/.apt:
 	@mkdir -p build
 	if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
 	  apt-get update -qq && apt-get install -y -qq --no-install-recommends patch rsync >/dev/null; fi
-	@for tool in ngspice iverilog vvp yosys klayout netgen signoff patch; do \
+	@for tool in ngspice iverilog vvp yosys openroad klayout netgen signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
@@ -39,12 +38,16 @@ $(VENV)/.done: pyproject.toml build/.apt
 
 install: $(VENV)/.done
 
-# search logic: Icarus image for d_cosim, standard-cell netlist for the power-down bench
+# search logic: Icarus image for d_cosim, and the routed netlist of the OpenROAD flow (gates for
+# the reset test, standard cells in SPICE for the power-down bench)
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELL_MODELS := $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 LOGIC_SRC := rtl/decal_search.sv
 
-logic: build/logic/decal_search.vvp build/logic/decal_search.spice
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_SRC := $(wildcard flow/*)
+
+logic: build/logic/decal_search.vvp build/logic/decal_search.spice build/logic/flow/decal_search.v
 
 build/logic/decal_search.vvp: $(LOGIC_SRC) build/.apt
 	@mkdir -p build/logic
@@ -56,14 +59,30 @@ build/logic/decal_search_tb.vvp: $(LOGIC_SRC) rtl/tb/decal_search_tb.sv build/.a
 	iverilog -g2012 -o $@ -s decal_search_tb $(LOGIC_SRC) rtl/tb/decal_search_tb.sv $(CELL_MODELS) \
 	  2> build/logic/iverilog_tb.log || { cat build/logic/iverilog_tb.log; exit 1; }
 
-build/logic/decal_search.spice: $(LOGIC_SRC) rtl/synth.tcl build/.apt
-	@mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -c rtl/synth.tcl
+build/logic/flow/decal_search.v build/logic/flow/decal_search.spice &: $(LOGIC_SRC) $(FLOW_SRC) build/.apt
+	rm -rf build/logic/flow
+	flow/flow.sh build/logic/flow
 
-# the main job: detection at the typical corner
+build/logic/decal_search.spice: build/logic/flow/decal_search.spice
+	cp $< $@
+
+# The main job: detection at the typical corner. signoff sim sends a command bench's stdout and
+# stderr to the run's command.log and prints nothing until the run ends, so we follow that log
+# to show the bench's progress lines as they come, and print signoff's summary after them.
+SIM_RUN := build/signoff/decal.sim.detect/spec/detect/$(CORNER)
+SIM_SUMMARY := build/signoff/decal.sim.detect.summary
+
 sim: install logic
-	signoff sim signoff/decal.toml detect --corner $(CORNER) --samples 0
-	@cat build/signoff/decal.sim.detect/spec/detect/$(CORNER)*/detect_gamma.txt
+	@rm -rf build/signoff/decal.sim.detect $(SIM_SUMMARY)
+	@mkdir -p build/signoff
+	@tail -n +1 -F --pid=$$$$ $(SIM_RUN)/command.log 2>/dev/null & follower=$$!; \
+	  trap 'kill $$follower 2>/dev/null || true' EXIT; \
+	  echo "signoff sim signoff/decal.toml detect --corner $(CORNER) --samples 0"; \
+	  status=0; \
+	  signoff sim signoff/decal.toml detect --corner $(CORNER) --samples 0 > $(SIM_SUMMARY) 2>&1 || status=$$?; \
+	  sleep 1; kill $$follower 2>/dev/null || true; \
+	  cat $(SIM_SUMMARY); exit $$status
+	@cat $(SIM_RUN)/detect_gamma.txt
 
 # tests and sign-off
 pytest: install
@@ -72,11 +91,20 @@ pytest: install
 rtl-test: build/logic/decal_search_tb.vvp
 	vvp -n $<
 
+# The drawn pd's configuration runs beside the main one on two more workers, because its runs
+# are short and would otherwise wait for the main configuration's planted faults. Its output
+# follows the main configuration's.
+DRAWN_LOG := build/signoff-drawn.log
+
 signoff: install logic layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; \
+	signoff run -j 2 $(DRAWN_CONFIG) > $(DRAWN_LOG) 2>&1 & drawn=$$!; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run -j $(SIGNOFF_JOBS) $$config || status=$$?; \
-	done; exit $$status
+	done; \
+	wait $$drawn || status=$$?; \
+	echo "== signoff run $(DRAWN_CONFIG)"; cat $(DRAWN_LOG); exit $$status
 
 cputime: install
 	$(PY) -m decal.cputime build/signoff
@@ -119,6 +147,14 @@ mismatch-corners: install logic
 	signoff sim signoff/decal.toml detect --corner ss_hot,ff_cold --samples 4 -j 4 \
 	  --out build/signoff/mismatch-corners
 
+# The dtc bench at all 256 codes (codes=256 selects the full plan), outside CI, recorded in the
+# design notes. About 10 CPU minutes a corner.
+DTC_SWEEP_CORNERS ?= tt,ff_cold
+
+dtc-sweep: install
+	signoff sim signoff/decal.toml dtc --corner $(DTC_SWEEP_CORNERS) --samples 0 --at codes=256 -j 2 \
+	  --out build/signoff/dtc-sweep
+
 # the phasor budget of the detected error, per corner
 budget: install
 	$(PY) -m decal.phasor
@@ -134,7 +170,7 @@ layout:
 	sed '/^Cw/d' spice/pd.spice > build/drawn/pd.spice
 
 drawn: install layout
-	signoff run -j 2 signoff/drawn/pd.toml
+	signoff run -j 2 $(DRAWN_CONFIG)
 
 clean:
 	rm -rf build/signoff build/logic

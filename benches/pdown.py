@@ -9,14 +9,15 @@ LOGIC_NETLIST = spice.ROOT / "build" / "logic" / "decal_search.spice"
 # Time plan: calibrate with CLK held (DONE is due 0.72 us after EN), drop EN, let the
 # blocks discharge for 150 ns, measure with CLK held, then with CLK running. The PA starts
 # 20 ns before the first window, because its 2.4 GHz sets the run time. A second held window
-# before the first shows whether the current has settled.
+# before the first shows whether the current has settled. Each window is one whole CLK_SYS
+# period, so that it holds one rising and one falling edge of the synchroniser's clock.
 EN_RISE = 40e-9
 EN_FALL = 0.88e-6
 PA_START = 1.01e-6
-EARLY = (1.03e-6, 1.06e-6)
-HELD = (1.06e-6, 1.09e-6)
-CLOCK_START = 1.09e-6
-RUNNING = (1.12e-6, 1.15e-6)
+EARLY = (1.03e-6, 1.03e-6 + testbench.T_SYS)
+HELD = (EARLY[1], EARLY[1] + testbench.T_SYS)
+CLOCK_START = HELD[1]
+RUNNING = (CLOCK_START + 30e-9, CLOCK_START + 30e-9 + testbench.T_SYS)
 STOP = RUNNING[1]
 
 

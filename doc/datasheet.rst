@@ -49,11 +49,13 @@ Operation
 ---------
 
 A rising EN powers the DTC, phase detector, comparator, gm stage, mixers and TIAs, and sets the
-MSB trial code. After four CLK_SYS periods the search logic decides one DTC bit every three
-periods from the MSB down: it strobes the comparator for the last half period of the bit, and on
-the edge that ends the bit it keeps the bit when DEC is 1 (Q lags I by less than 90 degrees) and
-sets the next trial code. After the LSB the phase detector and comparator power down, CODE holds
-and DONE rises, 0.95 us after EN at 32 MHz. EN low clears DONE and the search at once, so a low
+MSB trial code. After one CLK_SYS period the search logic decides one DTC bit at a time from the
+MSB down, bits 7 to 4 in three periods each and bits 3 to 0 in two, because the phase detector
+needs longer after the larger code steps of the early bits. It strobes the comparator for the
+last half period of the bit, and on the edge that ends the bit it keeps the bit when DEC is 1 (Q
+lags I by less than 90 degrees) and sets the next trial code. After the LSB the phase detector
+and comparator power down, CODE holds and DONE rises, 21 periods after the blocks power up, which
+is 0.72 us after EN at 32 MHz. EN low clears DONE and the search at once, so a low
 pulse of any length restarts the search from the MSB. While EN is low only the EN synchroniser
 toggles, and S_ANT stays closed, so the PA and receiver keep the antenna.
 
@@ -65,6 +67,17 @@ have settled: the PA off (V0), CAL = 1 (Vcal), and the antenna (V). With V = I -
 and Gamma at ANT follows from S_ANT's two-port. Gamma_cal and the two-port are those of the refnet
 AC run at tt (``python -m decal.refnet_ac --corner tt``), with the isolated-well junctions of the
 switches: Gamma_cal = 0.475 at -21.6 degrees, S_ANT loss 0.35 dB.
+
+The outputs carry LO ripple on top of the detected voltage, so the readout assumes that every
+capture averages I and Q over whole LO periods. The ADC must either take samples spread evenly
+over a whole number of LO periods or integrate over an aperture of several LO periods. In the
+``make sim`` run at tt (build/signoff/decal.sim.detect) the ripple at the end of the CAL state
+is 1.44 mV peak to peak on I and 1.54 mV on Q, about 0.9% of the 164 mV between the zero and
+CAL captures. That run takes each capture as the mean over 20 LO periods (8.3 ns), starting
+40 ns after the state changes, and reads the four loads at \|Gamma\| = 0.5 within 1.100 degrees
+and 0.0128. With one sample a capture, all three taken at the same LO phase, the same run reads
+them within 1.257 degrees and 0.0132, and with the three samples at any LO phases within 2.173
+degrees and 0.0211.
 
 Conditions
 ----------

@@ -213,6 +213,113 @@ Attempt 4: a hand-written stage chain with plates held at a reference
    dtc bench whose cost fits (the model bench's eight-code characterisation may carry the full
    linearity instead).
 
+DTC bench
+---------
+
+The dtc bench (``benches/dtc.py``) holds the DTC at static codes with the real phase detector
+and mixer on the LO lines, and reads the Q-to-I phase of each code over its last LO period. It
+enters 46 codes in ascending order: codes 0 and 255, every code from 0 to 32, and both codes of
+each carry into bits 5 to 7 at every base code (31, 95, 159 and 223 into bit 5, 63 and 191 into
+bit 6, and 127 into bit 7). That makes 38 adjacent pairs. range_margin_deg is the nearer of code
+255 above 90 degrees and code 0 below it, and step_max_deg is the largest step over the 38 pairs,
+where a step backwards counts by its size. ``make dtc-sweep`` runs the same bench with all 256
+codes (``--at codes=256``) at tt and ff_cold, outside CI.
+
+Hold of each code
+   A code change disturbs the chain by about the bank weight that switches, and a carry switches
+   every bit below the one it sets, so the carry from 127 to 128 moves 255 codes' worth of plates
+   for a net step of one code. Each code is held two LO periods, plus one period for each factor of
+   four in the switched weight (the code XOR the code before), and then its two window periods. A
+   step that switches the LSB alone is held four periods, the carries into bit 5 and the jumps
+   between the pairs (32 to 63 and so on) seven, and the carries into bits 6 and 7 eight. Code 0
+   gets twelve periods after the clock starts. The plan is 262 LO periods (109 ns). When any code's
+   last two periods differ by more than 0.1 degree, the bench fails and prints no figure. Every run
+   prints the largest difference as window_disagreement_deg.
+
+   We took the rule from a scratch run of the bench's deck with sixteen periods a code at tt and
+   ff_cold (under /tmp, not kept). After the carry from 127, code 128 at tt read +3.36, -6.05,
+   -0.27 and -0.03 degree from its sixteenth period in its first four periods, and stayed within
+   0.025 degree after that. At ff_cold it read -0.64, +0.55 and -0.05 degree, then stayed within
+   0.021. Codes 32 and 64 settled in three periods, and a step of the LSB in one. The bench that
+   ran before held every code three periods and compared the second with the third, so at tt it
+   caught code 128 in the middle of this disturbance (5.11 degrees in the CI run of e88daef) and
+   gave no figure. What remains after four periods is a creep of 0.001 to 0.003 degree a period,
+   whose sign depends on the code's history.
+
+Why these steps bound the bank
+   The step from code c to c + 1 sets the lowest zero bit of c and clears every bit below it, so
+   its size is that bit's weight less the weights below it, changed by how the bits that stay on
+   load the same nodes (a loaded node adds less delay per farad than a light one). If bits 0 to 4
+   sit on dedicated nodes that no other bit loads, a step that carries into one of them depends
+   on c mod 32 alone, and the 31 steps from code 0 to 31 stand for all 248 such steps. If bits 5
+   to 7 load every loaded node alike, the upper bits that are on scale every node's delay by the
+   same share, and the largest steps are the carries into bits 5 to 7, where the most weight
+   switches and a bit's error against the bits below it is largest (the first cut's MSB of 30
+   units against 31.75). There are only seven such carries, and the bench measures all of them.
+
+Where the present netlist departs
+   The Q bank of the third attempt (``spice/dtc.spice``) places its unit plates (2.13 fF) on the
+   six stage nodes as below. Bits 1 and 0 are the series fractions of a half and a quarter unit.
+
+   ===  ===  ===  ===  ===  ===  ===  =====
+   bit  qn1  qn2  qn3  qn4  qn5  qn6  units
+   ===  ===  ===  ===  ===  ===  ===  =====
+   7    5    5    5    5    5    5    30
+   6    3    3    3    3    2    2    16
+   5    2    2    1    1    1    1    8
+   4              1    1    1    1    4
+   3    1    1                        2
+   2                        1         1
+   1                             1/2  1/2
+   0                             1/4  1/4
+   ===  ===  ===  ===  ===  ===  ===  =====
+
+   It departs from both assumptions. No node is dedicated to the low bits, because every node
+   also carries five units of bit 7 and one to three units of bits 5 and 6. Only bit 7 loads every
+   node alike, while bits 6 and 5 load qn1 and qn2 more than qn5 and qn6. A low-bit carry that
+   moves load between those nodes (into bit 3, from qn5 and qn6 onto qn1 and qn2) therefore
+   changes with the upper code, and for this netlist the bench does not bound the 217 low-bit
+   steps above code 32. The carries into bits 5 to 7 are not affected, since all seven are
+   measured. A bank that keeps this bench needs bits 0 to 4 on nodes of their own and bits 5 to
+   7 spread evenly, or else the bench needs the carries into bits 3 and 4 at the upper codes too.
+
+Runs on the third attempt
+   The bench ran at tt, ff_cold and ff_hot, and ``make dtc-sweep`` at tt and ff_cold, on
+   2026-12-21 (``signoff sim`` with ``--samples 0``, folders build/signoff/dtc-tt, dtc-ff_cold,
+   dtc-ff_hot and dtc-sweep). CPU is the user and system time of each ngspice process, while
+   other benches shared the machine (a load average of about eight on eight cores).
+
+   ===========  =======  ============  ============  ======================  =======
+   run          corner   disagreement  range margin  largest step            CPU
+                         (deg)         (deg)         (deg)                   (min)
+   ===========  =======  ============  ============  ======================  =======
+   dtc-tt       tt       0.0038        53.81         3.149 back, 127 to 128  1.79
+   dtc-ff_cold  ff_cold  0.0016        15.88         2.543 back, 127 to 128  2.06
+   dtc-ff_hot   ff_hot   0.0045        15.93         2.438 back, 127 to 128  2.04
+   dtc-sweep    tt       0.024         54.01         3.105 back, 127 to 128  9.58
+   dtc-sweep    ff_cold  0.0027        16.00         2.512 back, 127 to 128  9.46
+   ===========  =======  ============  ============  ======================  =======
+
+   Every run gives figures. The range rows are met, and the step row misses at tt by the backward
+   MSB step of the first cut (RV-2 of the design review). The sweep finds no other backward step,
+   and its largest step is the same carry. Next at tt come the carry into bit 6 (1.03 degrees) and
+   low-bit steps of at most 0.82 degree. Above code 32 a low-bit step differs from the same step
+   below code 32 by up to 0.45 degree at tt (231 to 232 reads 0.05 degree, 7 to 8 reads 0.50) and
+   by up to 0.14 at ff_cold. That is the shared nodes at work. Here no low-bit step above code 32
+   is larger than the largest below it (0.79 against 0.82 degree at tt, 0.57 against 0.59 at
+   ff_cold), so the bench's largest step is the sweep's within 0.05 degree, but nothing in this
+   bank guarantees it.
+
+   The same code reads up to 0.20 degree apart in the bench and in the sweep at tt (code 255, and
+   0.12 at ff_cold), and the same step up to 0.11 degree apart (191 to 192), because each code is
+   entered from another code at another time. We take this for the off plates, which float and
+   so keep some memory of the codes before.
+
+   The bit-swap fault (``tests/faults/dtc_bank_bits_swapped.patch``, applied to a copy) read a
+   backward step of 7.08 degrees at 15 to 16 at ff_cold, where the unchanged bank reads 2.54,
+   so the step row catches it there (``signoff sim`` dtc at ff_cold in the copy, 2.05 CPU
+   minutes).
+
 Phase detector and comparator
 -----------------------------
 
@@ -261,6 +368,38 @@ Phase detector settling within a bit
    72 periods starting 90 ns after the step to 90 degrees. The first ripple window began 70 ns
    after that step and read 0.044 degrees at ss_hot, most of it the tail of the step rather than
    ripple (``python -m decal.blocks pd_settle --corner C``).
+
+Bit lengths of the search
+   With three clocks for every bit the search ended 0.94 us after EN, which set the length of
+   the whole-circuit and power-down runs. Only the early bits follow large code steps, so each
+   bit now gets the clocks that its own step needs. The MSB trial goes out with the enables, and
+   the search waits one clock instead of four before its first bit. Bits 7 to 4 last three
+   clocks (STROBE 2.5 clocks after the code) and bits 3 to 0 two clocks (STROBE 1.5 clocks
+   after it). DONE now rises 21 clocks after the blocks power up, 0.72 us after EN in the
+   whole-circuit deck, where the first try of two long bits ended at 0.69 us.
+
+   ``benches/blocks/pd_settle.sp`` now follows the search's steps at ss_hot with the MSB trial at
+   145 degrees (1.13 degrees a code). The pd and its LO are enabled at that phase and read
+   3.5 clocks later, then Q steps 72.5 degrees (bit 6, the largest step of a three-clock bit) and
+   is read 2.5 clocks later, then 9.06 degrees onto 90 (bit 3, the largest step of a two-clock
+   bit) and is read 1.5 clocks later. The residue is the difference from the settled output, in
+   degrees (``python -m decal.blocks pd_settle --corner C``, build/lead, 2026-12-21).
+
+   ======== ========== =========== ============ ========== ==========
+   corner   MSB deg    bit 6 deg   bit 3 deg    ripple deg offset deg
+   ======== ========== =========== ============ ========== ==========
+   ss_hot   0.0003     0.080       0.041        0.0047     0.067
+   ff_cold  0.0003     0.00006     0.0013       0.021      0.077
+   ======== ========== =========== ============ ========== ==========
+
+   Each figure is within its 0.1 degree residue and 0.05 degree ripple. The first try gave bit 5
+   two clocks as well. Its 36.25 degree step then left 0.258 degrees at STROBE at ss_hot, so
+   bits 5 and 4 keep three clocks. The bit-6 figure is close to the limit. It comes from a
+   step twice the size that the planned DTC makes there (about 0.56 degrees a code at ss_hot).
+   The falling step settles slower than the rising step from in phase did (that 145 degree
+   step left 0.005 degrees after 2.5 clocks), which we have not traced. A ladder with a slow time constant
+   of at most 6 ns at ss_hot would let every bit take two clocks and end near 0.66 us. The pd
+   is drawn and trimmed from its extracted netlist, so the ladder was not redrawn here.
 
 Phase detector offset under mismatch
    Our first Monte-Carlo deck drove the four LO lines through kit buffers and took the true phase
@@ -722,3 +861,203 @@ Crossed corners
    at ff_hot_low, and codes 64 or 192 by 0.46 to 0.69 degrees at the fast corners with typical or
    slow passives. This chain fails on the supply and transistor speed at the slow end, and on its
    floating plates wherever it runs.
+
+Detection run and its captures
+------------------------------
+
+Progress of the main job
+   ``make sim`` ran 14 minutes and printed nothing after its first line for 13.5 of them.
+   ``signoff sim`` sends a command bench's stdout and stderr to ``command.log`` in the run folder
+   and prints its summary only when every run has ended, so nothing the bench writes reaches the
+   terminal while it runs. Every ngspice run started from the Python benches now writes a line
+   to stderr as it starts and as it ends, with its name, its deck's title, the wall time since
+   the bench started and, at the end, its CPU time from the kernel. ``make sim`` follows
+   ``command.log`` with ``tail -F`` while signoff runs and prints signoff's summary after it, so
+   the bench still runs inside signoff on signoff's header and cell netlist. The progress lines
+   hold no "name = number", which signoff would read as a figure. A ``make sim`` run at tt
+   shows, for example::
+
+      [  0.72 min] ngspice decide_150 (iqcal comparator at preset codes) starts
+      [  6.19 min] ngspice decide_150 ends after 5.47 min, 5.39 CPU min
+
+Stop time of the detection deck
+   A plan of eight or more states failed after its simulation. The deck wrote its stop time to
+   six digits, which rounds 4.8000000000000004e-07 s (eight states of 55 ns) down to 4.8e-07 s,
+   so the last state's window ended past the data. The stop time is now written in whole
+   picoseconds, rounded up, plus one. A unit test builds decks of 6, 8 and 13 states and checks
+   that the transient runs past the last window.
+
+Matched antenna
+   A load whose true Gamma is exactly zero has no phase, and the phase error raised an error
+   for it. Such a load now adds its magnitude error alone to the worst errors, and its phase
+   columns in the table read "-". A set of loads that are all matched gives no phase figure
+   and fails. The table that ``make sim`` prints now also gives each load's phase and magnitude
+   error beside the detected and true Gamma.
+
+Captures at one LO phase
+   The readout takes each capture as the mean of I and Q over whole LO periods, which cancels
+   the 2.4 GHz ripple at the TIA outputs. An ADC that takes a single sample at an arbitrary LO
+   phase sees the ripple. The detect bench therefore also samples the last LO period of each
+   state's window at 16 evenly spaced phases and runs the same readout on single samples, once
+   with all three captures at the same phase (``one_phase_phase_error_deg``,
+   ``one_phase_mag_error``) and once with the zero, CAL and load captures at any three of the
+   16 phases (``mixed_phase_phase_error_deg``, ``mixed_phase_mag_error``). Each figure is the
+   worst over phases and loads. The bench also prints the peak-to-peak ripple of I and Q over
+   the last LO period of the CAL state. These figures are printed and no row reads them. From
+   the ``make sim`` run at tt (build/signoff/decal.sim.detect):
+
+   ==========================  ===============  =============
+   capture                     phase error deg  mag error
+   ==========================  ===============  =============
+   mean over 20 LO periods     1.100            0.0128
+   one sample, same phase      1.257            0.0132
+   one sample, any phases      2.173            0.0211
+   ==========================  ===============  =============
+
+   The ripple is 1.44 mV peak to peak on I and 1.54 mV on Q, about 0.9% of the 164 mV between
+   the zero and CAL captures. It is nearly the same in every state, so it mostly cancels in
+   V - V0 and Vcal - V0 when the three samples are taken at the same LO phase, and stays when
+   they are not. Unit tests build TIA waveforms with a known ripple on I and Q and compare the
+   figures with the readout applied to the ripple's own formula.
+
+Averaging window
+   The detection states lasted 40 ns of settling plus a 36-period (15 ns) averaging window. The
+   waveforms that one detect run saved (``signoff sim`` detect at tt,
+   build/signoff/sim-detect) were measured again with shorter windows, each state cut to 40 ns
+   plus the window and moved up against the one before
+   (``python -m decal.detection build/signoff/sim-detect/spec/detect/tt --periods ...``). The
+   last column is the largest change of any load's detected phase against the 36-period window.
+
+   =======  ===============  =========  =========  =========  =============
+   periods  phase error deg  mag error  settle ns  unsettled  moved deg
+   =======  ===============  =========  =========  =========  =============
+   36       1.0947           0.01272    22.49      0          0
+   24       1.0932           0.01274    22.48      0          0.0045
+   20       1.0925           0.01274    22.48      0          0.0063
+   16       1.0917           0.01275    22.41      0          0.0084
+   12       1.0909           0.01275    22.41      0          0.0107
+   4        1.0887           0.01277    22.40      0          0.0161
+   =======  ===============  =========  =========  =========  =============
+
+   On these waveforms even 4 periods would do, so the settling measure sets the limit. It takes the
+   final value from three equal parts of the window after the first 40 ns, and it extrapolates only
+   when each part's change is under 0.8 of the one before. Parts that are short against the decay
+   miss that, and a slow state then reads as settled. In a scratch script we stepped single poles
+   of 7 to 16 ns between the run's own six captures and measured them at each window length: from
+   17 periods up, every state that settles after 40 ns was reported, while 16 periods read two that
+   settle in 44.8 and 45.1 ns as settled in 37.4 and 37.5 ns. We keep 20 periods (8.3 ns), so each
+   state lasts 48.3 ns and the detection deck 330 ns in place of 370 ns. A unit test steps such
+   states and fails with a 16-period window. The ``make sim`` run on 20 periods read each load
+   within 0.0054 degree and 0.00005 of the 36-period run. Its detection deck simulates 11% less
+   time, but the CPU time moved more with the machine's load than with the window: the 36-period
+   deck took 8.14 CPU minutes, and the 20-period deck 6.49 and 8.97 in two ``make sim`` runs with
+   the same figures. The whole detect run took 18.0 CPU minutes on 36 periods and 18.2 and 23.1 on
+   20, and the logic netlist was rebuilt between the first two, after which its power run took 6.60
+   and 7.99 CPU minutes against 4.44. The whole-circuit run uses the same plan, so it is 40 ns
+   shorter too.
+
+Search logic layout
+-------------------
+
+The search logic goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with
+``flow/flow.sh FOLDER``, which keeps every file of the run under FOLDER. Synthesis reads the RTL
+with slang. The core is placed at 30% utilisation in a 123 um square die, whose 17.5 um margin
+holds the power rings, and the rows are filled with plain fill cells. The flow then runs the
+platform's minimal KLayout deck on the final GDS, and ``flow/final.tcl`` times the routed layout,
+checks antennas and writes the SPICE netlist. Everything runs on one thread, and a run takes
+about 3 CPU minutes. ``make logic`` runs the same script into build/logic/flow.
+
+Corners and derate
+   The flow repairs timing at both Liberty corners (slow_1p08V_125C and fast_1p32V_m40C) with a
+   0.1 ns hold margin. The final timing uses OpenRCX parasitics. The platform's extraction rules
+   are nominal, so the slow corner takes 1.12 times the extracted capacitance and the fast corner
+   0.88 times, which is the spread of the kit's other rule sets. Cell and net delays get a 5%
+   derate, early and late, and the clock 0.2 ns of setup and 0.05 ns of hold uncertainty.
+   Liberty's fanout limit of 8 binds the clock tree too, so its clusters hold 8 sinks at most,
+   and the routing tracks sit on the cells' 0.48 um by 0.42 um grid, which cut the routing time.
+
+Constraints
+   The SDC holds one clock and these budgets and exceptions:
+
+   ==================  ===============================================  ==========================================
+   ports or cell       constraint                                       reason
+   ==================  ===============================================  ==========================================
+   CLK_SYS             31.25 ns period                                  32 MHz
+   clock gate          Liberty setup and hold of GATE against CLK       sg13g2_lgcp_1 is an integrated gate, and
+                                                                        the gated clock is CLK_SYS through it
+   DEC                 input delay 0 to 5 ns after the falling edge     STROBE fires the comparator on the falling
+                                                                        edge, and it decides within 5 ns
+   outputs             output delay 0 to 10 ns, 20 fF                   the blocks read them within the next clock
+   RST_N, EN           at most 15 ns from the port, no hold check       asynchronous inputs
+   ==================  ===============================================  ==========================================
+
+   EN reaches en_dtc, en_rx, en_pd, en_comp, STROBE and DONE through plain AND gates, so that the
+   blocks power down as soon as EN falls, without waiting for the synchroniser. These paths and
+   the clear of the synchroniser therefore keep a bound instead of a false path, and the 15 ns
+   leave 5 ns inside the block on the way to an output. Both inputs carry an input delay of 0, so
+   that check_setup finds no unclocked input, and lose their hold checks because there is no
+   clock to hold them against.
+
+Clock tree in power-down
+   CLK_SYS keeps running while DECAL is powered down. With the stock clock tree, the first routed
+   netlist had eight sg13g2_buf_4 ahead of the clock gate, two of them delay buffers that match
+   the synchroniser flops to the gated branch. With EN low and CLK_SYS running at ff_hot, the
+   logic alone then drew 13.0 uA against 2.29 uA for the earlier Yosys netlist (a scratch deck
+   on each netlist with ideal sources, averaged over four clocks), and the pdown bench read
+   14.9 uA against its limit of 10. Buffers of sizes 1 and 2 only brought the logic to 10.3 uA.
+   The tree is now built on the gated clock alone, so the port drives the clock gate and the two
+   synchroniser flops directly, and the logic draws 2.66 uA in the same deck.
+
+Violations counted
+   The flow bench adds the detailed router's violations (its last count, which must equal the
+   entries of its report), the markers of the KLayout deck and the nets that check_antennas
+   reports. The deck's global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
+   TopMetal2, 15 markers on this block) are left out, because they apply to the whole die after
+   its metal fill, and this block has no fill of its own. A missing report, a failed step or a
+   line that the bench can't read fails it.
+
+Netlists from the layout
+   The reset test simulates the flow's final gate netlist (6_final.v). ``flow/final.tcl`` writes
+   build/logic/decal_search.spice from the routed database, with each cell's pins in the order
+   of the kit's SPICE and the ports in the order that the benches instantiate, VDD and VSS last,
+   so the power-down and logic-power decks read it unchanged. The fill cells stay in, although
+   the kit's SPICE models them as empty subcircuits. The flow places no decap cells (they break
+   Metal1 spacing beside some cells), and the kit has no tap cells. The Yosys script that wrote
+   the earlier netlist is gone.
+
+Reset test
+   The testbench starts with every input unknown, asserts RST_N with the others still unknown,
+   then drives known inputs and a running clock, releases RST_N, and runs a whole search from EN
+   and a restart. From the release on, it marks every nanosecond each of the 14 outputs (CODE,
+   STROBE, the four enables and DONE) that is X or Z. The logic bench runs it in Icarus on the RTL
+   and on the flow's gate netlist with the kit's cell models, and adds the marked outputs of both
+   views. It fails unless a search reaches DONE, and it refuses a gate netlist older than the
+   RTL. The planted fault leaves CODE out of the search's reset. The gated clock does not run
+   while EN is low, so CODE stays unknown until the first search: a scratch copy with the patch,
+   rebuilt with ``make logic``, read 16 (8 outputs in each view).
+
+Figures of the last runs
+   All ran on 2026-12-21, on the RTL that takes three clocks for bits 7 to 4 and two for the
+   rest:
+
+   ==========================================  ===========================  ====================================
+   run                                         folder                       figures
+   ==========================================  ===========================  ====================================
+   ``signoff sim signoff/decal.toml flow``     build/signoff/logic-flow     violations 0 (15 density markers
+                                                                            left out); setup slack 4.283 ns at
+                                                                            slow, 4.765 at fast; hold slack
+                                                                            0.398 ns at slow, 0.134 at fast;
+                                                                            196 CPU seconds
+   ``signoff sim signoff/decal.toml logic``    build/signoff/logic-logic    reset_unknowns 0 (RTL 0, gates 0)
+   ``signoff sim ... pdown --corner ff_hot``   build/signoff/logic-pdown    current_ua 4.048 uA (14.9 with the
+                                                                            stock tree, folder
+                                                                            logic-pdown-stocktree);
+                                                                            22.8 CPU minutes
+   ``decal.detection.logic_power_uw`` at tt    build/signoff/logic-power    27.8 uW, 4.68 CPU minutes of ngspice
+   ==========================================  ===========================  ====================================
+
+   The worst setup path is STROBE, launched on the falling edge and held to the 10 ns output
+   delay at the next rising edge. The worst hold path is DONE's register feeding itself at the
+   fast corner. The logic's power at tt is above the 19 uW of the Yosys netlist (Benches and
+   measurements, Nominal run of the detect bench), because the routed netlist has the gated
+   clock's tree and a buffer on every port.

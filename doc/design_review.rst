@@ -342,3 +342,47 @@ DTC designer's static-code decks; ``signoff sim`` runs are at tt without samples
      - Count changes over every code visited.
      - ``decal.iqcal.visited_flips`` counts every code visited; a unit test with decisions 1, 1, 0,
        1, 0, 0 counts three. Fixed.
+
+Review of the landed circuit and of the DTC
+-------------------------------------------
+
+The circuit of commit a3038d5 was reviewed by reading its netlists, benches and measurement code,
+with one start-up run at tt, and the DTC's topology was studied apart in static-code decks at
+the five corners. The CI records of the last three landings were read for the cost of the
+verification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - RV-23
+     - Each capture is the mean of the TIA outputs over whole LO periods, which cancels the
+       2.4 GHz ripple. An ADC that takes one sample at an arbitrary LO phase sees the ripple.
+     - moderate
+     - The datasheet states the ripple and the capture rule (samples spread evenly over whole LO
+       periods, or an aperture of several LO periods), and the detect bench prints the worst
+       error of captures taken as single samples.
+     - In the ``make sim`` run at tt (build/signoff/decal.sim.detect) the ripple at the end of
+       the CAL state is 1.44 mV peak to peak on I and 1.54 mV on Q, 0.9% of the CAL span.
+       Single samples at one LO phase read the four loads within 1.257 degrees and 0.0132, at
+       any phases within 2.173 and 0.0211, against 1.100 and 0.0128 for 20-period means. Unit
+       tests check these figures on waveforms with a known ripple. Fixed.
+   * - RV-25
+     - CI took 81 to 115 minutes of its 120 and about 640 CPU minutes of ngspice, with detect at
+       every corner for rows that the whole-circuit run also measures, 40 runs sharing eight
+       cores, and a dtc sweep of all 256 codes.
+     - serious
+     - The every-corner detection rows read the whole-circuit run, signoff gets one job a core,
+       the search ends sooner, and the dtc bench measures the low steps and the carries.
+     - Not run yet.
+   * - RV-30
+     - DONE within 700 ns needs a slow pd time constant of at most 6.3 ns at ss_hot; the landed
+       ladder's is larger.
+     - moderate
+     - Bits get the clocks that their own code step needs.
+     - Not run yet.
