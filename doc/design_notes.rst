@@ -607,18 +607,23 @@ Half-range jump in the IQ calibration
 Order of the sign-off runs
    signoff hands its runs to as many workers as there are cores, in the order of the locked
    rows, so the 80-minute whole-circuit run came about thirtieth, behind the IQ calibration and
-   detection samples, and would have ended past the two hours that CI allows. ``make test`` now
-   runs ``signoff run -j 40``: every run starts at once, the machine shares its cores among them,
-   and the whole-circuit run no longer waits for a free worker. The bench time limits are set
-   for that sharing. The detect bench also runs the logic's power only at nominal tt, where its
-   row binds, and not in the mismatch samples.
+   detection samples, and would have ended past the two hours that CI allows. For a while
+   ``make test`` ran ``signoff run -j 40``, so that every run started at once and the machine
+   shared its cores among them, and the whole-circuit run raised its own priority. Forty runs on
+   eight cores raised each run's CPU time (a dtc run took 6.2 CPU minutes there and 4.5 alone)
+   and kept CI within minutes of its two hours. The detect bench runs the logic's power only at
+   nominal tt, where its row binds, and not in the mismatch samples.
 
-Whole-circuit run as the tail of CI
-   Even with every run started at once, the whole-circuit run got under half a core while the
-   IQ calibration and detection samples ran, and would have finished alone long after them. It
-   now raises its own priority where it may (CI runs as root). The power-down bench, which the
-   planted clock-gate fault reruns after everything else, starts its PA 20 ns before the first
-   window instead of at the fall of EN, which halves its 2.4 GHz span.
+One job a core
+   The locked limits now list the whole-circuit rows first, and the every-corner detection rows
+   read the whole-circuit run, so the detect bench runs at tt alone (its nominal run and its four
+   samples). ``make test`` gives ``signoff run`` as many jobs as the machine has cores
+   (``nproc``), and no bench changes its own priority. The five whole-circuit runs, the longest,
+   start first. The drawn pd's configuration runs beside the main one on two more workers,
+   because its runs are short and would otherwise wait behind the main configuration's planted
+   faults, which signoff runs after every row. The power-down bench, which the planted
+   clock-gate fault reruns after everything else, starts its PA 20 ns before the first window
+   instead of at the fall of EN, which halves its 2.4 GHz span.
 
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to

@@ -384,5 +384,11 @@ verification.
      - DONE within 700 ns needs a slow pd time constant of at most 6.3 ns at ss_hot; the landed
        ladder's is larger.
      - moderate
-     - Bits get the clocks that their own code step needs.
-     - Not run yet.
+     - Bits get the clocks that their own code step needs: three for bits 7 to 4 and two for
+       bits 3 to 0, after one clock of settling, so DONE rises 21 clocks after the blocks
+       power up. The ladder was not redrawn.
+     - The Icarus test checks each STROBE against its bit's schedule and DONE 0.71 to 0.76 us
+       after EN. ``benches/blocks/pd_settle.sp`` at ss_hot leaves 0.080 degree after bit 6's
+       72.5 degree step (2.5 clocks) and 0.041 after bit 3's 9.06 degree step (1.5 clocks),
+       with 0.021 degree of ripple at ff_cold (design notes, Bit lengths of the search). The
+       whole-circuit run at tt raised DONE 0.720 us after EN. Within 800 ns, open for 700 ns.

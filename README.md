@@ -118,12 +118,13 @@ Two commands do all the set-up on a fresh machine (Debian, as root, with the kit
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the detect bench at tt, then the detected Gamma of the four loads beside the true ones |
-| `make test` | the unit tests, the logic test in Icarus, the drawn phase detector (`make layout`), and `signoff run` on `signoff/decal.toml` and `signoff/drawn/pd.toml` |
+| `make sim` | the main job: the detect bench at tt, with a line for each ngspice run as it starts and ends, then the detected Gamma of the four loads beside the true ones and their errors |
+| `make test` | the unit tests, the logic test in Icarus, the search logic through the OpenROAD flow (`make logic`), the drawn phase detector (`make layout`), and `signoff run` on `signoff/decal.toml` and, beside it, `signoff/drawn/pd.toml` |
 
 Other targets: `make blocks` runs the block benches that no row names (refnet large-signal, mixer
 conduction, gm harmonics, pd settling, comparator decisions) at their worst corners,
-`make budget` prints the phasor budget of the detected error per corner, `make tables` rebuilds
+`make budget` prints the phasor budget of the detected error per corner, `make dtc-sweep` runs
+the dtc bench at all 256 codes at tt and ff_cold, `make tables` rebuilds
 the gm/ID and delay tables and the DTC netlist, `make crossed` runs each block's shortest bench
 at the crossed corners (sf and fs, cold and hot, at both supplies, fast and hot at the low
 supply, the locked corners with typical passives, and passives against the transistors) from
@@ -132,7 +133,8 @@ samples at ss_hot and ff_cold, and `make cputime` prints the ngspice CPU of ever
 `build/signoff`. None of these runs in CI.
 
 The project needs the sign-off command `signoff`, installed on this machine, with ngspice 45,
-Icarus Verilog, Yosys, KLayout and Netgen. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
+Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout and
+Netgen. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which
 CI prints.
 
@@ -151,7 +153,8 @@ from the refnet AC run at tt in `python/decal/data/refnet_tt.json`, written by
 |---|---|
 | `spice/` | one block a file (dtc, pd, comp, gm, mixer, tia, refnet) and the top, `decal.spice` |
 | `benches/` | ngspice decks and command benches, named as the rows expect; `benches/blocks/` for block benches |
-| `rtl/` | the search logic, its synthesis script and its Icarus test |
+| `rtl/` | the search logic, its Icarus test and its reset test |
+| `flow/` | the script, configuration and SDC that take the search logic through the OpenROAD flow |
 | `layout/` | the KLayout script that draws the phase detector from the kit's PCells (`make layout`) |
 | `python/decal/` | readout, measurements, bench decks, table generators and the phasor budget |
 | `signoff/` | `decal.toml`, the copy of the locked limits, and `pending`; `drawn/` holds the drawn phase detector's own configuration (`make drawn`, also run by `make test`) and `crossed/` the crossed corners (`make crossed`, not in CI) |
