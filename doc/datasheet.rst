@@ -94,12 +94,12 @@ step settles to 1% of the CAL reference within 40 ns into that load.
 Performance
 -----------
 
-From the CI run of commit e88daef (2026-12-20 at 21:34 UTC), on the schematic, copied from
-signoff's own table. The nominal rows at every corner read "not measured" while any corner gives
-no figure. Their figures at the corners that ran, and the reasons for the missing corners, are in
-the README's results section. The whole circuit at tt settled at code 149 with DONE 0.939 us
-after EN and read the four loads within 1.398 degrees and 0.0132. Each TIA output drives 0.5 pF
-in every figure.
+From the CI run of commit 5ec3272 (2026-12-21 at 05:57 UTC), on the schematic (logic rows from
+Icarus and the OpenROAD flow), copied from signoff's own table. The nominal rows at every corner
+read "not measured" while any corner gives no figure. Their figures at the corners that ran, and
+the reasons for the missing corners, are in the README's results section. The whole circuit at
+tt settled at code 149 with DONE 0.720 us after EN and read the four loads within 1.39 degrees
+and 0.0133. Each TIA output drives 0.5 pF in every figure.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +110,42 @@ in every figure.
      - Unit
      - Where
      - Status
+   * - whole circuit from enable: search, reference, four phases; detected phase error
+     - at most 20
+     - 1.39
+     - deg
+     - tt
+     - met on the schematic
+   * - whole circuit from enable at every corner; detected phase error
+     - at most 20
+     - 148.1
+     - deg
+     - ss_hot
+     - missed on the schematic
+   * - detected phase error after calibration at \|Gamma\| 0.5, whole circuit from enable at every corner
+     - at most 20
+     - 148.1
+     - deg
+     - ss_hot
+     - missed on the schematic
+   * - detected magnitude error after calibration at \|Gamma\| 0.5, whole circuit from enable at every corner
+     - at most 0.1
+     - 0.4228
+     -
+     - ss_hot
+     - missed on the schematic
+   * - TIA outputs settle after each load step, whole circuit from enable at every corner
+     - at most 40
+     - 30.56
+     - ns
+     - ss_hot
+     - met on the schematic
+   * - detected magnitude error, stretch goal, whole circuit from enable at every corner
+     - at most 0.05
+     - 0.4228
+     -
+     - ss_hot
+     - missed on the schematic (stretch)
    * - IQ phase error after calibration at the settled code, at the mixer gates
      - at most 6
      - 1.835
@@ -134,12 +170,42 @@ in every figure.
      -
      -
      - not measured
+   * - detected phase error after calibration, worst of four phases at \|Gamma\| 0.5
+     - at most 20
+     - 1.105
+     - deg
+     - tt sample 2
+     - met on the schematic
+   * - detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5
+     - at most 0.1
+     - 0.02051
+     -
+     - tt sample 2
+     - met on the schematic
+   * - detection-mode supply power
+     - at most 4
+     - 3.895
+     - mW
+     - tt
+     - met on the schematic
+   * - detection-mode supply power, stretch goal
+     - at most 2
+     - 3.895
+     - mW
+     - tt
+     - missed on the schematic (stretch)
+   * - supply current with every block powered down, clocks and PA drive running
+     - at most 10
+     - 4.694
+     - uA
+     - ff_hot
+     - met on the schematic
    * - Q-to-I phase range covers 90 degrees (margin on the nearer side)
      - at least 0
-     -
+     - 47.693
      - deg
-     -
-     - not measured
+     - tt sample 2
+     - met on the schematic
    * - Q-to-I phase range covers 90 degrees, nominal run at every corner
      - at least 0
      -
@@ -148,82 +214,16 @@ in every figure.
      - not measured
    * - largest phase step between adjacent DTC codes
      - at most 3
-     -
+     - 3.1719
      - deg
-     -
-     - not measured
+     - tt sample 2
+     - missed on the schematic
    * - largest phase step between adjacent DTC codes, nominal run at every corner
      - at most 3
      -
      - deg
      -
      - not measured
-   * - detected phase error after calibration, worst of four phases at |Gamma| 0.5
-     - at most 20
-     - 1.098
-     - deg
-     - tt sample 2
-     - met on the schematic
-   * - detected phase error after calibration at |Gamma| 0.5, nominal run at every corner
-     - at most 20
-     -
-     - deg
-     -
-     - not measured
-   * - detected magnitude error after calibration, worst of four phases at |Gamma| 0.5
-     - at most 0.1
-     - 0.02047
-     -
-     - tt sample 2
-     - met on the schematic
-   * - detected magnitude error after calibration at |Gamma| 0.5, nominal run at every corner
-     - at most 0.1
-     -
-     -
-     -
-     - not measured
-   * - detected magnitude error, stretch goal
-     - at most 0.05
-     -
-     -
-     -
-     - not measured (stretch)
-   * - TIA outputs settle after each load step
-     - at most 40
-     -
-     - ns
-     -
-     - not measured
-   * - detection-mode supply power
-     - at most 4
-     - 3.887
-     - mW
-     - tt
-     - met on the schematic
-   * - detection-mode supply power, stretch goal
-     - at most 2
-     - 3.887
-     - mW
-     - tt
-     - missed on the schematic (stretch)
-   * - supply current with every block powered down, clocks and PA drive running
-     - at most 10
-     - 4.364
-     - uA
-     - ff_hot
-     - met on the schematic
-   * - whole circuit from enable: search, reference, four phases; detected phase error
-     - at most 20
-     - 1.398
-     - deg
-     - tt
-     - met on the schematic
-   * - whole circuit from enable at every corner; detected phase error
-     - at most 20
-     - 148.1
-     - deg
-     - ss_hot
-     - missed on the schematic
    * - worst loop phase margin of the TIAs and the self-biased gm stage
      - at least 60
      - 80.78
@@ -256,37 +256,37 @@ in every figure.
      - not measured
    * - unknown outputs after reset in Icarus
      - at most 0
+     - 0
      -
-     -
-     -
-     - not measured
+     - tt
+     - met
    * - routing and DRC violations after the stock OpenROAD flow
      - at most 0
+     - 0
      -
-     -
-     -
-     - not measured
+     - tt
+     - met
    * - worst setup slack at the slow and fast corners with a 5% derate
      - at least 0
-     -
+     - 4.283
      - ns
-     -
-     - not measured
+     - tt
+     - met
    * - worst hold slack at the slow and fast corners with a 5% derate
      - at least 0
-     -
+     - 0.134
      - ns
-     -
-     - not measured
+     - tt
+     - met
 
 Plots
 -----
 
-All three are made by ``python -m decal.plots`` from the folders of a CI run. The detected
-against the true Gamma of the four loads, in the detect bench and in the whole-circuit run at tt,
-come from the run of commit e88daef. The DTC phase against code comes from the run of commit
-004899c, because in the later run the dtc bench found codes that had not settled and gave no
-sweep.
+All three are made by ``python -m decal.plots``. The detected against the true Gamma of the four
+loads, in the detect bench and in the whole-circuit run at tt, come from the CI run of commit
+5ec3272. The DTC phase against code comes from the ``make dtc-sweep`` run of 2026-12-21 at tt and
+ff_cold (third DTC attempt), because the dtc bench in CI measures only the codes that bound the
+steps.
 
 .. image:: plots/dtc_phase.png
 

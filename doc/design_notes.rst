@@ -401,6 +401,14 @@ Bit lengths of the search
    of at most 6 ns at ss_hot would let every bit take two clocks and end near 0.66 us. The pd
    is drawn and trimmed from its extracted netlist, so the ladder was not redrawn here.
 
+   The shorter strobe moved the iqcal run at tt (``signoff sim`` iqcal at tt,
+   build/signoff/lead-iqcal, and the CI run of 5ec3272). Code 150, the gates' own code, entered
+   from 148 now reads +0.12 mV at the comparator after 1.5 clocks, where it read -0.16 mV after
+   2.5 clocks, while the half-range jump into it still reads -0.52 mV, so the two decide
+   differently and the nominal flip count at tt is three. The difference is the slow drift of the
+   third DTC's floating plates after bit 7 switches (note Half-range jump in the IQ calibration),
+   about 0.04 degree. All eight mismatch samples still flip exactly once.
+
 Phase detector offset under mismatch
    Our first Monte-Carlo deck drove the four LO lines through kit buffers and took the true phase
    from LOI and LOQ alone. It read about 1 degree of pd offset in single samples, but most of it
@@ -625,6 +633,37 @@ One job a core
    clock-gate fault reruns after everything else, starts its PA 20 ns before the first window
    instead of at the fall of EN, which halves its 2.4 GHz span.
 
+Cost of the CI run after the shorter search
+   The CI run of commit 5ec3272 (2026-12-21, eight jobs on eight cores) took 4140 s in its spec
+   check against 4939 s for e88daef (forty jobs), and its ngspice runs used 473.9 CPU minutes
+   before the planted faults against 595.5. Run by run, in CPU minutes:
+
+   ==========  ======================  ======================  ====================================
+   bench       e88daef (runs, total)   5ec3272 (runs, total)   what changed
+   ==========  ======================  ======================  ====================================
+   function    5, 194.1                5, 180.3                search 0.72 us, 20-period windows
+   iqcal       13, 187.2               13, 160.5               two-clock bits for bits 3 to 0
+   detect      9, 138.2                5, 82.4                 tt alone, logic power window cut
+   dtc         9, 56.4                 9, 18.8                 46 codes held by switched weight
+   pdown       1, 17.6                 1, 21.3                 routed netlist with its clock tree
+   startup     5, 1.9                  5, 1.8
+   stab        5, 0.1                  5, 0.1
+   pd_offset   5, about 4              5, 5.2                  drawn pd, beside the main run
+   ==========  ======================  ======================  ====================================
+
+   With the planted faults (the power-down rerun 19.8, the dtc reruns 8.8) the run used 498.9
+   CPU minutes against 643.1, and ``.ci/run`` took 93.5 minutes of wall time against 103.
+
+   Each run now has a core of its own, and the whole-circuit runs still took 33.8 to 37.9 CPU
+   minutes, against 30.7 for the same deck at tt on a machine with spare cores. The
+   dtc bench saved the most, and dropping detect at four corners saved more than the shorter
+   search did. The wall time did not fall with the CPU. The power-down run (21.3 CPU minutes)
+   comes after the IQ and detection rows in the locked order, so it started 53 minutes into the
+   spec check and ended it, and the planted clock-gate fault reruns it after the spec check,
+   with most cores idle. A power-down run of a few CPU minutes would take about 35 minutes off
+   the CI. We have not yet split its time between the calibration, where only CLK_SYS runs,
+   and the last 140 ns, where the PA and the 2.4 GHz clock run.
+
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to
    3.42 degrees, each a backward step of the same size at the MSB transition (code 127 to 128).
@@ -792,8 +831,9 @@ Window of the IQ calibration
 Settling measure
    The final value was the mean of the state's last 15 ns, so a 50 ns state allowed at most
    35 ns, and a single-pole step that settles in 39.1 ns read 34.3 ns, because the mean of a tail
-   that begins before the waveform has settled sits inside its band. States now last 40 ns plus
-   the 15 ns averaging window, and the final value is extrapolated from the tail's three thirds
+   that begins before the waveform has settled sits inside its band. States then became 40 ns
+   plus a 15 ns averaging window (20 LO periods, 8.3 ns, since the note Averaging window below),
+   and the final value is extrapolated from the tail's three thirds
    as a geometric series, which is exact for a single pole. A tail whose thirds still move by a
    quarter band without shrinking is reported as drifting. Unit tests step single poles that
    enter the band at 39 and 41 ns: the first reads 39.0 ns, the second fails. The first

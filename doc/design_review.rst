@@ -379,7 +379,11 @@ verification.
      - serious
      - The every-corner detection rows read the whole-circuit run, signoff gets one job a core,
        the search ends sooner, and the dtc bench measures the low steps and the carries.
-     - Not run yet.
+     - In the CI run of 5ec3272 the spec check took 4140 s and 473.9 CPU minutes of ngspice
+       before the planted faults (4939 s and 595.5 in the run of e88daef): detect 82.4 over five
+       runs at tt, dtc 18.8 over nine, function 180.3 over five, iqcal 160.5 over thirteen. The
+       power-down run, late in the order and rerun by the clock-gate fault after the spec check,
+       keeps the wall time near 100 minutes (README). Open.
    * - RV-30
      - DONE within 700 ns needs a slow pd time constant of at most 6.3 ns at ss_hot; the landed
        ladder's is larger.

@@ -20,7 +20,7 @@ def dtc_phase(spec_folder, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for path in runs:
         phases = np.loadtxt(path)
-        axis.plot(np.arange(phases.size), phases, label=path.parent.name, linewidth=1)
+        axis.plot(np.arange(phases.size), phases, label=path.parent.name.split("_codes")[0], linewidth=1)
     axis.axhline(90, color="k", linewidth=0.6)
     axis.set_xlabel("code")
     axis.set_ylabel("Q lags I (degrees)")

@@ -25,90 +25,90 @@ comparator, so that no trim is needed.
 ## Results
 
 The table below is signoff's own table (`spec/table.md`) from one `.ci/run` in a fresh clone of
-commit e88daef, started 2026-12-20 at 21:34 UTC on this project's eight-core machine. Its last
-line for the main configuration was SIGNOFF OPEN: every row that failed stands in
-`signoff/pending`, so nothing is signed off yet. Every figure comes from the schematic with
-estimated wire loads. The drawn phase detector passed its own configuration in the same run
-(SIGNOFF PASS: 0 DRC errors, an LVS match, an extracted offset of 0.020 to 0.079 degrees against
-0.3, and its planted layout fault caught), but no bench of the main configuration simulates its
-extracted netlist yet. Rows with mismatch samples are judged at tt over their samples. Each row
-that the specification binds at every corner also has a nominal row at all five corners, which
-reads "not measured" while any corner gives no figure.
+commit 5ec3272, started 2026-12-21 at 05:57 UTC on this project's eight-core machine. Its spec
+check ended SIGNOFF OPEN with 15 of 26 items met: every row that failed stands in
+`signoff/pending`, so nothing is signed off yet. Every transistor figure comes from the schematic
+with estimated wire loads. The logic rows come from Icarus on the RTL and the routed netlist, and
+from the OpenROAD flow. The drawn phase detector passed its own configuration in the same run
+(SIGNOFF PASS: 0 DRC errors, an LVS match, its extracted offset row at five corners and its
+planted layout fault caught), but no bench of the main configuration simulates its extracted
+netlist yet. Rows with mismatch samples are judged at tt over their samples. Each row that the
+specification binds at every corner also has a nominal row at all five corners, which reads
+"not measured" while any corner gives no figure.
 
+The every-corner detection rows now read the whole-circuit run. The search ends 0.720 us after EN
+at every corner (three clocks for bits 7 to 4, two for bits 3 to 0), against 0.939 us before.
 The DTC in CI is still the third attempt, a six-stage RC chain. At ss_cold and ss_hot it stops
-passing the 2.4 GHz clock, so the iqcal, detect and dtc benches find no LO component there, and
-the whole-circuit runs end at code 255. The dtc bench holds each code until its last two LO
-periods agree within 0.1 degree, and this chain's floating bank plates fail that at every corner
-where it runs (code 128 moves 5.11 degrees at tt, 0.60 at ff_cold, code 64 0.56 at ff_hot), so
-the dtc rows read no figure. The fourth attempt (design notes, DTC) passes the clock at every
-corner but misses the fast corners and the power row, and is kept on a branch. The figures of
-the nominal runs below are read from the same run's bench logs.
+passing the 2.4 GHz clock, so the iqcal and dtc benches find no LO component there, and the
+whole-circuit runs end at code 255 with nothing to detect. The TIA settling row is met there
+only because the TIAs settle after the CAL and load steps of a receive path whose mixers do not
+switch. The dtc bench now holds each code by the bank weight that switches, so its codes settle,
+and it gives figures at tt and the fast corners: the range is met, and the step row misses by the
+backward MSB step of this bank (3.149 degrees at tt). The figures of the nominal runs below are
+read from the same run's bench logs.
 
 | Nominal run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IQ phase error at the settled code (deg) | 0.854 at code 149 | no LO | no LO | 0.601 at code 214 | 0.008 at code 215 |
-| comparator flips over the codes visited | 1 | no LO | no LO | 1 | 1 |
-| dtc bench | code 128 unsettled (5.11 deg) | no LO | no LO | code 128 unsettled (0.60 deg) | code 64 unsettled (0.56 deg) |
-| detected phase error (deg) | 1.095 | no LO | no LO | 3.589 | 5.455 |
-| detected magnitude error | 0.0127 | no LO | no LO | 0.0310 | 0.0431 |
-| TIA settling (ns) | 22.49 | no LO | no LO | 16.59 | 19.43 |
-| whole circuit: detected phase error (deg) | 1.398 at code 149 | 133.9 at code 255 | 148.1 at code 255 | 3.533 at code 214 | 5.515 at code 215 |
+| IQ phase error at the settled code (deg) | 0.232 at code 150 | no LO | no LO | 0.601 at code 214 | 0.008 at code 215 |
+| comparator flips over the codes visited | 3 | no LO | no LO | 1 | 1 |
+| dtc bench: range margin, largest step (deg) | 53.81, 3.149 back at 127 | no LO | no LO | 15.88, 2.543 back at 127 | 15.93, 2.438 back at 127 |
+| whole circuit: code, DONE after EN (us) | 149, 0.720 | 255, 0.720 | 255, 0.720 | 214, 0.720 | 215, 0.720 |
+| whole circuit: detected phase error (deg) | 1.39 | 133.9 | 148.1 | 3.549 | 5.518 |
+| whole circuit: detected magnitude error | 0.0133 | 0.325 | 0.423 | 0.0304 | 0.0434 |
+| whole circuit: TIA settling (ns) | 22.38 | 29.41 | 30.56 | 16.58 | 19.45 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 | 1.39 | deg | tt | 1.39 | 1.39 | met on the schematic |
+| whole circuit from enable at every corner; detected phase error | at most 20 | 148.1 | deg | ss_hot | 1.39 | 148.1 | missed on the schematic |
+| detected phase error after calibration at \|Gamma\| 0.5, whole circuit from enable at every corner | at most 20 | 148.1 | deg | ss_hot | 1.39 | 148.1 | missed on the schematic |
+| detected magnitude error after calibration at \|Gamma\| 0.5, whole circuit from enable at every corner | at most 0.1 | 0.4228 |  | ss_hot | 0.01328 | 0.4228 | missed on the schematic |
+| TIA outputs settle after each load step, whole circuit from enable at every corner | at most 40 | 30.56 | ns | ss_hot | 16.58 | 30.56 | met on the schematic |
+| detected magnitude error, stretch goal, whole circuit from enable at every corner | at most 0.05 | 0.4228 |  | ss_hot | 0.01328 | 0.4228 | missed on the schematic (stretch) |
 | IQ phase error after calibration at the settled code, at the mixer gates | at most 6 | 1.835 | deg | tt sample 6 | 0.003 | 1.835 | met on the schematic |
 | IQ phase error after calibration at the settled code, nominal run at every corner | at most 6 |  | deg |  |  |  | not measured |
 | comparator decisions change exactly once, between the settled code and one neighbour | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | comparator decisions change exactly once, nominal run at every corner | at least 1, at most 1 |  |  |  |  |  | not measured |
-| Q-to-I phase range covers 90 degrees (margin on the nearer side) | at least 0 |  | deg |  |  |  | not measured |
+| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.105 | deg | tt sample 2 | 0.5606 | 1.105 | met on the schematic |
+| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.02051 |  | tt sample 2 | 0.01362 | 0.02051 | met on the schematic |
+| detection-mode supply power | at most 4 | 3.895 | mW | tt | 3.895 | 3.895 | met on the schematic |
+| detection-mode supply power, stretch goal | at most 2 | 3.895 | mW | tt | 3.895 | 3.895 | missed on the schematic (stretch) |
+| supply current with every block powered down, clocks and PA drive running | at most 10 | 4.694 | uA | ff_hot | 4.694 | 4.694 | met on the schematic |
+| Q-to-I phase range covers 90 degrees (margin on the nearer side) | at least 0 | 47.693 | deg | tt sample 2 | 47.693 | 56.857 | met on the schematic |
 | Q-to-I phase range covers 90 degrees, nominal run at every corner | at least 0 |  | deg |  |  |  | not measured |
-| largest phase step between adjacent DTC codes | at most 3 |  | deg |  |  |  | not measured |
+| largest phase step between adjacent DTC codes | at most 3 | 3.1719 | deg | tt sample 2 | 2.9508 | 3.1719 | missed on the schematic |
 | largest phase step between adjacent DTC codes, nominal run at every corner | at most 3 |  | deg |  |  |  | not measured |
-| detected phase error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 20 | 1.098 | deg | tt sample 2 | 0.5585 | 1.098 | met on the schematic |
-| detected phase error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 20 |  | deg |  |  |  | not measured |
-| detected magnitude error after calibration, worst of four phases at \|Gamma\| 0.5 | at most 0.1 | 0.02047 |  | tt sample 2 | 0.01358 | 0.02047 | met on the schematic |
-| detected magnitude error after calibration at \|Gamma\| 0.5, nominal run at every corner | at most 0.1 |  |  |  |  |  | not measured |
-| detected magnitude error, stretch goal | at most 0.05 |  |  |  |  |  | not measured (stretch) |
-| TIA outputs settle after each load step | at most 40 |  | ns |  |  |  | not measured |
-| detection-mode supply power | at most 4 | 3.887 | mW | tt | 3.887 | 3.887 | met on the schematic |
-| detection-mode supply power, stretch goal | at most 2 | 3.887 | mW | tt | 3.887 | 3.887 | missed on the schematic (stretch) |
-| supply current with every block powered down, clocks and PA drive running | at most 10 | 4.364 | uA | ff_hot | 4.364 | 4.364 | met on the schematic |
-| whole circuit from enable: search, reference, four phases; detected phase error | at most 20 | 1.398 | deg | tt | 1.398 | 1.398 | met on the schematic |
-| whole circuit from enable at every corner; detected phase error | at most 20 | 148.1 | deg | ss_hot | 1.398 | 148.1 | missed on the schematic |
 | worst loop phase margin of the TIAs and the self-biased gm stage | at least 60 | 80.78 | deg | ss_cold | 80.78 | 103.54 | met on the schematic |
 | self-biased nodes within 1% of VDD of their final value after enable, from either rail | at most 1000 | 430.59 | ns | ss_cold | 280.06 | 430.59 | met on the schematic |
 | calibration complete after enable, full binary search on the model | at most 5 |  | us |  |  |  | not measured |
 | IQ phase after calibration, model against transistors at the same corner | at most 3 |  | deg |  |  |  | not measured |
 | failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.283 | ns | tt | 4.283 | 4.283 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.134 | ns | tt | 0.134 | 0.134 | met |
 
-The transient benches that judge the phase detector's output now integrate with the
-trapezoidal method at a 10 to 12 ps maximum step. Gear at a 50 ps step, used before, read the pd
-output almost three codes high at tt, which was the systematic part of the offsets that earlier
-runs showed between the comparator's crossing and the gates' 90 degrees (design notes, Bench
-cost). In this run every one of the eight IQ mismatch samples flips exactly once, six of them
-within one code of the gates' code, and the whole circuit at tt settled at code 149 with DONE
-0.939 us after EN. Its operating point with EN low now converges at ss_cold too, because the
-disabled receive-path stages are held at vss.
+The three flips at tt come from code 150, the gates' own code, which reads +0.12 mV at the
+comparator when entered from 148 and -0.52 mV after the half-range jump: the tail of the third
+DTC's floating plates after bit 7 switches (design notes, Half-range jump in the IQ calibration).
+All eight mismatch samples flip exactly once. The detect bench at tt also printed the error of
+captures taken as single samples of the TIA outputs: 1.257 degrees and 0.0132 when all three
+captures sit at one LO phase, 2.173 and 0.0211 at any three phases, with 1.44 and 1.54 mV of
+2.4 GHz ripple on I and Q (datasheet, Operation).
 
-The spec check took 4939 s, and its ngspice runs used 595.5 CPU minutes (user and system time
-of each ngspice process): function 194.1 over 5 runs, iqcal 187.2 over 13, detect 138.2 over 9,
-dtc 56.4 over 9, pdown 17.6, startup 1.9 and stab 0.1. That is about twice the plan's 300 CPU
-minutes before the planted faults, and 21 runs exceed the plan's 15 minutes a run, the longest
-the whole-circuit run at ff_cold (40.3). Up to 40 runs shared the eight cores, which raises each
-run's CPU time against a run with a core to itself (a dtc run took 6.2 CPU minutes here and 4.5
-alone). `.ci/run` prints the CPU of every run, the total and the wall time it means on eight and
-on two cores after the pending list.
-
-Of the two planted faults of the main configuration, the clock-gate fault was caught by the
-power-down row, and the DTC bit-swap fault stays on the pending list, because dtc_step_corners
-reads no figure without it. With the faults (30.2 and 17.4 CPU minutes) the run used 643.1
-ngspice CPU minutes (the drawn pd's five offset runs recorded no time in that run; their deck now
-records it, 4.1 minutes in a `make drawn` run). `.ci/run` took 103 minutes of wall time (21:34:34
-to 23:17:35 UTC) and exited with status 0.
+The spec check took 4140 s and the planted faults 1202 s. `.ci/run` took 93.5 minutes of wall
+time (05:57:44 to 07:31:10 UTC) and exited with status 0, against the plan's 60 minutes on eight
+cores, so CI does not fit yet. Its ngspice runs used 498.9 CPU minutes (user and system time of
+each ngspice process), against the plan's 300: function 180.3 over 5 runs (33.8 to 37.9 each),
+iqcal 160.5 over 13, detect 82.4 over 5, pdown 21.3, dtc 18.8 over 9, the drawn pd's offset runs
+5.2, startup 1.8 and stab 0.1, and in the planted faults the power-down rerun 19.8 and the dtc
+reruns 8.8. In the run of e88daef the same check took 643.1 CPU minutes and 103 minutes of wall
+time. What is left to reach the plan: the power-down run sets the wall time twice, because it
+starts late in the locked order and ends the spec check, and the clock-gate fault reruns it
+alone after the check (about 40 minutes together); the whole-circuit runs take 34 to 38 CPU
+minutes against 20, iqcal 10 to 22 against 5 and detect 16 to 19 against 6 (design notes, Cost of
+the CI run after the shorter search). `.ci/run` prints the CPU of every run, the total and the
+wall time it means on eight and on two cores after the pending list.
 
 ## Using it
 
