@@ -661,8 +661,11 @@ Cost of the CI run after the shorter search
    comes after the IQ and detection rows in the locked order, so it started 53 minutes into the
    spec check and ended it, and the planted clock-gate fault reruns it after the spec check,
    with most cores idle. A power-down run of a few CPU minutes would take about 35 minutes off
-   the CI. We have not yet split its time between the calibration, where only CLK_SYS runs,
-   and the last 140 ns, where the PA and the 2.4 GHz clock run.
+   the CI. The CI's power-down deck stopped at 1.01 us, where the PA starts, took 6.4 CPU
+   minutes and 3,181 timepoints with a core to itself (scratch run under /tmp, 2026-12-21),
+   against 21.3 minutes and 12,541 timepoints for the whole deck in CI. So about 70% of the
+   run goes to its last 144 ns, with the 0 dBm PA and, for the last 62 ns, the 2.4 GHz clock
+   running, and that is where a cheaper power-down run must be found.
 
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to
