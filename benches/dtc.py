@@ -186,7 +186,10 @@ def figures(codes, phases):
 
 
 def settled_figures(codes, phases, moved):
-    """The figures, once every code has held still over its two windows."""
+    """The figures, once no code moves more than AGREEMENT_DEG between its two windows.
+
+    The floating off plates keep each code creeping after its windows, so these are early readings.
+    """
     moved = np.asarray(moved, dtype=float)
     if len(moved) != len(codes) or not np.all(np.isfinite(moved)):
         raise ValueError("each code needs the movement between its windows")

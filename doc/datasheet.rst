@@ -4,8 +4,9 @@ DECAL datasheet
 DECAL is a 2.4 GHz antenna-impedance detector for the radio of a wireless microcontroller on
 IHP SG13G2. It reports the complex reflection coefficient of the antenna from the leakage at the
 tap of the PA balun, used as a hybrid transformer. Its I and Q clocks come from a DTC that is set
-to 90 degrees at every enable by a binary search, so the quadrature needs no trim. Every figure
-below is from the schematic with estimated wire loads; nothing is drawn yet.
+to 90 degrees at every enable by a binary search, so the quadrature needs no trim. The phase
+detector is drawn and passes DRC and LVS in its own sign-off configuration, but every figure
+below still comes from the schematics, with estimated wire loads.
 
 Ports
 -----
@@ -48,16 +49,19 @@ Ports
 Operation
 ---------
 
-A rising EN powers the DTC, phase detector, comparator, gm stage, mixers and TIAs, and sets the
-MSB trial code. After one CLK_SYS period the search logic decides one DTC bit at a time from the
-MSB down, bits 7 to 4 in three periods each and bits 3 to 0 in two, because the phase detector
-needs longer after the larger code steps of the early bits. It strobes the comparator for the
-last half period of the bit, and on the edge that ends the bit it keeps the bit when DEC is 1 (Q
-lags I by less than 90 degrees) and sets the next trial code. After the LSB the phase detector
-and comparator power down, CODE holds and DONE rises, 21 periods after the blocks power up, which
-is 0.72 us after EN at 32 MHz. EN low clears DONE and the search at once, so a low
-pulse of any length restarts the search from the MSB. While EN is low only the EN synchroniser
-toggles, and S_ANT stays closed, so the PA and receiver keep the antenna.
+A rising EN powers the DTC, phase detector, comparator, gm stage, mixers and TIAs, and sets the MSB
+trial code. After one CLK_SYS period the search logic decides one DTC bit at a time from the MSB
+down, bits 7 to 4 in three periods each and bits 3 to 0 in two, because the phase detector needs
+longer after the larger code steps of the early bits. It strobes the comparator for the last half
+period of the bit, and on the edge that ends the bit it keeps the bit when DEC is 1 (Q lags I by
+less than 90 degrees) and sets the next trial code. After the LSB the phase detector and comparator
+power down, CODE holds and DONE rises, 21 periods after the blocks power up, which is 0.72 us after
+EN at 32 MHz. EN low clears DONE and the search at once, so a low pulse of any length restarts the
+search from the MSB. The DTC delay follows VDD, so the settled code holds the quadrature only near
+the supply (and, less so, the temperature) at which the search set it, and a code held while VDD
+moves across its range can miss the 6 degree limit on the IQ phase error. After VDD changes, take
+EN low and high again to recalibrate. While EN is low only the EN synchroniser toggles, and S_ANT
+stays closed, so the PA and receiver keep the antenna.
 
 A measurement takes three captures, each the mean of I and Q over whole LO periods once the TIAs
 have settled: the PA off (V0), CAL = 1 (Vcal), and the antenna (V). With V = I - jQ,
@@ -99,7 +103,10 @@ Icarus and the OpenROAD flow), copied from signoff's own table. The nominal rows
 read "not measured" while any corner gives no figure. Their figures at the corners that ran, and
 the reasons for the missing corners, are in the README's results section. The whole circuit at
 tt settled at code 149 with DONE 0.720 us after EN and read the four loads within 1.39 degrees
-and 0.0133. Each TIA output drives 0.5 pF in every figure.
+and 0.0133. Each TIA output drives 0.5 pF in every figure. The DTC step figures are read a few LO
+periods after each code change, with the codes entered in ascending order. The off plates of the
+bank float, so a code keeps creeping long after that and the step grows as the plates settle:
+these figures understate the settled step.
 
 .. list-table::
    :header-rows: 1

@@ -244,7 +244,11 @@ Hold of each code
    ran before held every code three periods and compared the second with the third, so at tt it
    caught code 128 in the middle of this disturbance (5.11 degrees in the CI run of e88daef) and
    gave no figure. What remains after four periods is a creep of 0.001 to 0.003 degree a period,
-   whose sign depends on the code's history.
+   whose sign depends on the code's history. The creep goes on long after the bench has read a
+   code, because the off plates float, and the step from 127 to 128 grows as they settle. The
+   bench's step figures are therefore readings a few LO periods after each code change, with the
+   codes entered in ascending order, and they understate the settled step; at the fast corners,
+   where they meet the row, the settled step lies closer to the limit than they show.
 
 Why these steps bound the bank
    The step from code c to c + 1 sets the lowest zero bit of c and clears every bit below it, so
@@ -300,8 +304,13 @@ Runs on the third attempt
    dtc-sweep    ff_cold  0.0027        16.00         2.512 back, 127 to 128  9.46
    ===========  =======  ============  ============  ======================  =======
 
-   Every run gives figures. The range rows are met, and the step row misses at tt by the backward
-   MSB step of the first cut (RV-2 of the design review). The sweep finds no other backward step,
+   Every run gives figures, each read a few LO periods after its code change (Hold of each code,
+   above). The range rows are met, and the step row misses at tt by the backward MSB step of the
+   first cut (RV-2 of the design review). The chain also passes no clock at code 255 at typical
+   process, 1.08 V and -40 C, a corner that the specification covers but that no locked corner
+   runs (a held-code run outside the benches); the search there settles far below code 255 and
+   never visits it, so the search and the detection rows are not touched, only the DTC's own rows
+   that read code 255. The sweep finds no other backward step,
    and its largest step is the same carry. Next at tt come the carry into bit 6 (1.03 degrees) and
    low-bit steps of at most 0.82 degree. Above code 32 a low-bit step differs from the same step
    below code 32 by up to 0.45 degree at tt (231 to 232 reads 0.05 degree, 7 to 8 reads 0.50) and

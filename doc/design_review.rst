@@ -396,3 +396,10 @@ verification.
        72.5 degree step (2.5 clocks) and 0.041 after bit 3's 9.06 degree step (1.5 clocks),
        with 0.021 degree of ripple at ff_cold (design notes, Bit lengths of the search). The
        whole-circuit run at tt raised DONE 0.720 us after EN. Within 800 ns, open for 700 ns.
+   * - RV-31
+     - The documents read early DTC steps as settled, and said nothing of recalibration after VDD
+       moves.
+     - moderate
+     - Say both in words.
+     - Datasheet, README, design notes and pending list say both; no run. Open: the step rows
+       stay listed.

@@ -37,21 +37,28 @@ specification binds at every corner also has a nominal row at all five corners, 
 "not measured" while any corner gives no figure.
 
 The every-corner detection rows now read the whole-circuit run. The search ends 0.720 us after EN
-at every corner (three clocks for bits 7 to 4, two for bits 3 to 0), against 0.939 us before.
-The DTC in CI is still the third attempt, a six-stage RC chain. At ss_cold and ss_hot it stops
-passing the 2.4 GHz clock, so the iqcal and dtc benches find no LO component there, and the
-whole-circuit runs end at code 255 with nothing to detect. The TIA settling row is met there
-only because the TIAs settle after the CAL and load steps of a receive path whose mixers do not
-switch. The dtc bench now holds each code by the bank weight that switches, so its codes settle,
-and it gives figures at tt and the fast corners: the range is met, and the step row misses by the
-backward MSB step of this bank (3.149 degrees at tt). The figures of the nominal runs below are
-read from the same run's bench logs.
+at every corner (three clocks for bits 7 to 4, two for bits 3 to 0), against 0.939 us before. The
+DTC in CI is still the third attempt, a six-stage RC chain. At ss_cold and ss_hot it stops passing
+the 2.4 GHz clock, so the iqcal and dtc benches find no LO component there, and the whole-circuit
+runs end at code 255 with nothing to detect. The TIA settling row is met there only because the
+TIAs settle after the CAL and load steps of a receive path whose mixers do not switch. The dtc
+bench holds each code for a number of LO periods set by the bank weight that switches, fails
+unless its last two periods agree within 0.1 degree, and gives figures at tt and the fast corners:
+the range is met, and the step row misses by the backward MSB step of this bank (3.149 degrees at
+tt). The step figures are read a few LO periods after each code change, with the codes entered in
+ascending order. The off plates of the bank float, so a code keeps creeping long after that, and
+the step grows as the plates settle: the figures understate the settled step, and at the fast
+corners, where they are met, the settled step lies closer to the limit than they show. The chain
+also passes no clock at code 255 at typical process, 1.08 V and -40 C, a corner that the
+specification covers (a held-code run outside the benches); the search there settles far below
+code 255 and never visits it. The figures of the nominal runs below are read from the same run's
+bench logs.
 
 | Nominal run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | IQ phase error at the settled code (deg) | 0.232 at code 150 | no LO | no LO | 0.601 at code 214 | 0.008 at code 215 |
 | comparator flips over the codes visited | 3 | no LO | no LO | 1 | 1 |
-| dtc bench: range margin, largest step (deg) | 53.81, 3.149 back at 127 | no LO | no LO | 15.88, 2.543 back at 127 | 15.93, 2.438 back at 127 |
+| dtc bench, a few LO periods after each code change: range margin, largest step (deg) | 53.81, 3.149 back at 127 | no LO | no LO | 15.88, 2.543 back at 127 | 15.93, 2.438 back at 127 |
 | whole circuit: code, DONE after EN (us) | 149, 0.720 | 255, 0.720 | 255, 0.720 | 214, 0.720 | 215, 0.720 |
 | whole circuit: detected phase error (deg) | 1.39 | 133.9 | 148.1 | 3.549 | 5.518 |
 | whole circuit: detected magnitude error | 0.0133 | 0.325 | 0.423 | 0.0304 | 0.0434 |
