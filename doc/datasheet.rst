@@ -98,7 +98,7 @@ step settles to 1% of the CAL reference within 40 ns into that load.
 Performance
 -----------
 
-From the CI run of commit 5ec3272 (2026-12-21 at 05:57 UTC), on the schematic (logic rows from
+From the CI run of commit e5f0036 (2026-12-21 at 16:59 UTC), on the schematic (logic rows from
 Icarus and the OpenROAD flow), copied from signoff's own table. The nominal rows at every corner
 read "not measured" while any corner gives no figure. Their figures at the corners that ran, and
 the reasons for the missing corners, are in the README's results section. The whole circuit at

@@ -392,7 +392,7 @@ Bit lengths of the search
    3.5 clocks later, then Q steps 72.5 degrees (bit 6, the largest step of a three-clock bit) and
    is read 2.5 clocks later, then 9.06 degrees onto 90 (bit 3, the largest step of a two-clock
    bit) and is read 1.5 clocks later. The residue is the difference from the settled output, in
-   degrees (``python -m decal.blocks pd_settle --corner C``, build/lead, 2026-12-21).
+   degrees (``python -m decal.blocks pd_settle --corner C``, 2026-12-21).
 
    ======== ========== =========== ============ ========== ==========
    corner   MSB deg    bit 6 deg   bit 3 deg    ripple deg offset deg
@@ -410,8 +410,8 @@ Bit lengths of the search
    of at most 6 ns at ss_hot would let every bit take two clocks and end near 0.66 us. The pd
    is drawn and trimmed from its extracted netlist, so the ladder was not redrawn here.
 
-   The shorter strobe moved the iqcal run at tt (``signoff sim`` iqcal at tt,
-   build/signoff/lead-iqcal, and the CI run of 5ec3272). Code 150, the gates' own code, entered
+   The shorter strobe moved the iqcal run at tt (``signoff sim`` iqcal at tt on
+   2026-12-21, and the CI run of 5ec3272). Code 150, the gates' own code, entered
    from 148 now reads +0.12 mV at the comparator after 1.5 clocks, where it read -0.16 mV after
    2.5 clocks, while the half-range jump into it still reads -0.52 mV, so the two decide
    differently and the nominal flip count at tt is three. The difference is the slow drift of the
@@ -675,6 +675,17 @@ Cost of the CI run after the shorter search
    against 21.3 minutes and 12,541 timepoints for the whole deck in CI. So about 70% of the
    run goes to its last 144 ns, with the 0 dBm PA and, for the last 62 ns, the 2.4 GHz clock
    running, and that is where a cheaper power-down run must be found.
+
+   The CI run of commit e5f0036 (2026-12-21 at 16:59 UTC, eight jobs on eight cores), on the
+   same circuits and benches, gave the same table as that of 5ec3272 row for row, and took 2377 s
+   in its spec check, 946 s for the planted faults and 57.4 minutes in all, with 267.7 CPU
+   minutes of ngspice: function 92.9 over five runs (17.4 to 19.4 each), iqcal 81.4 over 13 (6.0
+   to 12.2), detect 44.0 over 5 (7.1 to 10.1), pdown 15.5, dtc 9.3 over 9, startup 1.1,
+   pd_offset 2.5, and in the faults the power-down rerun 15.7 and the dtc reruns 5.3. Nothing
+   that is simulated changed between the two commits, so we take the halving of every run's CPU
+   for the machine, whose cores ran ngspice about twice as fast; against the plan's shares the
+   whole-circuit runs (92.9 against 75), iqcal (81.4 against 65) and detect (44.0 against 30)
+   are still over.
 
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to

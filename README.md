@@ -25,7 +25,7 @@ comparator, so that no trim is needed.
 ## Results
 
 The table below is signoff's own table (`spec/table.md`) from one `.ci/run` in a fresh clone of
-commit 5ec3272, started 2026-12-21 at 05:57 UTC on this project's eight-core machine. Its spec
+commit e5f0036, started 2026-12-21 at 16:59 UTC on this project's eight-core machine. Its spec
 check ended SIGNOFF OPEN with 15 of 26 items met: every row that failed stands in
 `signoff/pending`, so nothing is signed off yet. Every transistor figure comes from the schematic
 with estimated wire loads. The logic rows come from Icarus on the RTL and the routed netlist, and
@@ -103,19 +103,21 @@ captures taken as single samples of the TIA outputs: 1.257 degrees and 0.0132 wh
 captures sit at one LO phase, 2.173 and 0.0211 at any three phases, with 1.44 and 1.54 mV of
 2.4 GHz ripple on I and Q (datasheet, Operation).
 
-The spec check took 4140 s and the planted faults 1202 s. `.ci/run` took 93.5 minutes of wall
-time (05:57:44 to 07:31:10 UTC) and exited with status 0, against the plan's 60 minutes on eight
-cores, so CI does not fit yet. Its ngspice runs used 498.9 CPU minutes (user and system time of
-each ngspice process), against the plan's 300: function 180.3 over 5 runs (33.8 to 37.9 each),
-iqcal 160.5 over 13, detect 82.4 over 5, pdown 21.3, dtc 18.8 over 9, the drawn pd's offset runs
-5.2, startup 1.8 and stab 0.1, and in the planted faults the power-down rerun 19.8 and the dtc
-reruns 8.8. In the run of e88daef the same check took 643.1 CPU minutes and 103 minutes of wall
-time. What is left to reach the plan: the power-down run sets the wall time twice, because it
-starts late in the locked order and ends the spec check, and the clock-gate fault reruns it
-alone after the check (about 40 minutes together); the whole-circuit runs take 34 to 38 CPU
-minutes against 20, iqcal 10 to 22 against 5 and detect 16 to 19 against 6 (design notes, Cost of
-the CI run after the shorter search). `.ci/run` prints the CPU of every run, the total and the
-wall time it means on eight and on two cores after the pending list.
+The spec check took 2377 s and the planted faults 946 s. `.ci/run` took 57.4 minutes of wall time
+(16:59:19 to 17:56:44 UTC) and exited with status 0, within the 60 minutes on eight cores that the
+plan allows. Its ngspice runs used 267.7 CPU minutes (user and system time of each ngspice
+process), against the plan's 300: function 92.9 over 5 runs (17.4 to 19.4 each), iqcal 81.4 over
+13 (6.0 to 12.2), detect 44.0 over 5 (7.1 to 10.1), pdown 15.5, dtc 9.3 over 9, the drawn pd's
+offset runs 2.5 and startup 1.1, and in the planted faults the power-down rerun 15.7 and the dtc
+reruns 5.3. The CI run of 5ec3272, on the same circuits and benches with the same table, took 93.5
+minutes and 498.9 CPU minutes on the machine of that day; nothing simulated changed between the
+two, so we take the halving for the machine's, and expect CI not to fit on a machine like that
+one. Against the plan's shares, the whole-circuit runs (92.9 against 75), iqcal (81.4 against 65)
+and detect (44.0 against 30) are still over, and the power-down run, late in the locked order, ran
+from 17:25 to 17:41 UTC and ended the spec check, and its rerun by the clock-gate fault took most
+of the planted faults' 946 s after it (design notes, Cost of the CI run after the shorter search).
+`.ci/run` prints the CPU of every run, the total and the wall time it means on eight and on two
+cores after the pending list.
 
 ## Using it
 
