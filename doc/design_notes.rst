@@ -307,17 +307,16 @@ Runs on the third attempt
    Every run gives figures, each read a few LO periods after its code change (Hold of each code,
    above). The range rows are met, and the step row misses at tt by the backward MSB step of the
    first cut (RV-2 of the design review). The chain also passes no clock at code 255 at typical
-   process, 1.08 V and -40 C, a corner that the specification covers but that no locked corner
-   runs (a held-code run outside the benches); the search there settles far below code 255 and
-   never visits it, so the search and the detection rows are not touched, only the DTC's own rows
-   that read code 255. The sweep finds no other backward step,
-   and its largest step is the same carry. Next at tt come the carry into bit 6 (1.03 degrees) and
-   low-bit steps of at most 0.82 degree. Above code 32 a low-bit step differs from the same step
-   below code 32 by up to 0.45 degree at tt (231 to 232 reads 0.05 degree, 7 to 8 reads 0.50) and
-   by up to 0.14 at ff_cold. That is the shared nodes at work. Here no low-bit step above code 32
-   is larger than the largest below it (0.79 against 0.82 degree at tt, 0.57 against 0.59 at
-   ff_cold), so the bench's largest step is the sweep's within 0.05 degree, but nothing in this
-   bank guarantees it.
+   process, 1.08 V and -40 C, a corner that the specification covers but that no locked corner runs
+   (a held-code run outside the benches); the search there settles far below code 255 and never
+   visits it, so the search and the detection rows are not touched, only the DTC's own rows that
+   read code 255. The sweep finds no other backward step, and its largest step is the same carry.
+   Next at tt come the carry into bit 6 (1.03 degrees) and low-bit steps of at most 0.82 degree.
+   Above code 32 a low-bit step differs from the same step below code 32 by up to 0.45 degree at tt
+   (231 to 232 reads 0.05 degree, 7 to 8 reads 0.50) and by up to 0.14 at ff_cold. That is the
+   shared nodes at work. Here no low-bit step above code 32 is larger than the largest below it
+   (0.79 against 0.82 degree at tt, 0.57 against 0.59 at ff_cold), so the bench's largest step is
+   the sweep's within 0.05 degree, but nothing in this bank guarantees it.
 
    The same code reads up to 0.20 degree apart in the bench and in the sweep at tt (code 255, and
    0.12 at ff_cold), and the same step up to 0.11 degree apart (191 to 192), because each code is
@@ -676,16 +675,15 @@ Cost of the CI run after the shorter search
    run goes to its last 144 ns, with the 0 dBm PA and, for the last 62 ns, the 2.4 GHz clock
    running, and that is where a cheaper power-down run must be found.
 
-   The CI run of commit e5f0036 (2026-12-21 at 16:59 UTC, eight jobs on eight cores), on the
-   same circuits and benches, gave the same table as that of 5ec3272 row for row, and took 2377 s
-   in its spec check, 946 s for the planted faults and 57.4 minutes in all, with 267.7 CPU
-   minutes of ngspice: function 92.9 over five runs (17.4 to 19.4 each), iqcal 81.4 over 13 (6.0
-   to 12.2), detect 44.0 over 5 (7.1 to 10.1), pdown 15.5, dtc 9.3 over 9, startup 1.1,
-   pd_offset 2.5, and in the faults the power-down rerun 15.7 and the dtc reruns 5.3. Nothing
-   that is simulated changed between the two commits, so we take the halving of every run's CPU
-   for the machine, whose cores ran ngspice about twice as fast; against the plan's shares the
-   whole-circuit runs (92.9 against 75), iqcal (81.4 against 65) and detect (44.0 against 30)
-   are still over.
+   The CI run of commit e5f0036 (2026-12-21 at 16:59 UTC, eight jobs on eight cores), on the same
+   circuits and benches, gave the same table as that of 5ec3272 row for row, and took 2377 s in its
+   spec check, 946 s for the planted faults and 57.4 minutes in all, with 267.7 CPU minutes of
+   ngspice: function 92.9 over five runs (17.4 to 19.4 each), iqcal 81.4 over 13 (6.0 to 12.2),
+   detect 44.0 over 5 (7.1 to 10.1), pdown 15.5, dtc 9.3 over 9, startup 1.1, pd_offset 2.5, and in
+   the faults the power-down rerun 15.7 and the dtc reruns 5.3. Nothing that is simulated changed
+   between the two commits, so we take the halving of every run's CPU for the machine's; against
+   the plan's shares the whole-circuit runs (92.9 against 75), iqcal (81.4 against 65) and detect
+   (44.0 against 30) are still over.
 
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to
