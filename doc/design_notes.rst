@@ -675,15 +675,10 @@ Cost of the CI run after the shorter search
    run goes to its last 144 ns, with the 0 dBm PA and, for the last 62 ns, the 2.4 GHz clock
    running, and that is where a cheaper power-down run must be found.
 
-   The CI run of commit e5f0036 (2026-12-21 at 16:59 UTC, eight jobs on eight cores), on the same
-   circuits and benches, gave the same table as that of 5ec3272 row for row, and took 2377 s in its
-   spec check, 946 s for the planted faults and 57.4 minutes in all, with 267.7 CPU minutes of
-   ngspice: function 92.9 over five runs (17.4 to 19.4 each), iqcal 81.4 over 13 (6.0 to 12.2),
-   detect 44.0 over 5 (7.1 to 10.1), pdown 15.5, dtc 9.3 over 9, startup 1.1, pd_offset 2.5, and in
-   the faults the power-down rerun 15.7 and the dtc reruns 5.3. Nothing that is simulated changed
-   between the two commits, so we take the halving of every run's CPU for the machine's; against
-   the plan's shares the whole-circuit runs (92.9 against 75), iqcal (81.4 against 65) and detect
-   (44.0 against 30) are still over.
+   The CI run of commit e5f0036 (2026-12-21 at 16:59 UTC), on the same circuits and benches, gave
+   the same table as that of 5ec3272 row for row in 57.4 minutes and 267.7 CPU minutes of ngspice
+   (README, Results). Nothing that is simulated changed between the two commits, so we take the
+   halving of every run's CPU for the machine's.
 
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to

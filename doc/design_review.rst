@@ -397,9 +397,8 @@ verification.
        with 0.021 degree of ripple at ff_cold (design notes, Bit lengths of the search). The
        whole-circuit run at tt raised DONE 0.720 us after EN. Within 800 ns, open for 700 ns.
    * - RV-31
-     - The documents read early DTC steps as settled, and said nothing of recalibration after VDD
-       moves.
+     - The documents read early DTC steps as settled, and omitted recalibration after VDD moves.
      - moderate
      - Say both in words.
-     - Datasheet, README, design notes and pending list say both; no run. Open: the step rows
-       stay listed.
+     - The dtc bench in the CI run of e5f0036 gives the early figures; no bench reads settled
+       steps. Open.

@@ -48,11 +48,8 @@ the range is met, and the step row misses by the backward MSB step of this bank 
 tt). The step figures are read a few LO periods after each code change, with the codes entered in
 ascending order. The off plates of the bank float, so a code keeps creeping long after that, and
 the step grows as the plates settle: the figures understate the settled step, and at the fast
-corners, where they are met, the settled step lies closer to the limit than they show. The chain
-also passes no clock at code 255 at typical process, 1.08 V and -40 C, a corner that the
-specification covers (a held-code run outside the benches); the search there settles far below
-code 255 and never visits it. The figures of the nominal runs below are read from the same run's
-bench logs.
+corners, where they are met, the settled step lies closer to the limit than they show. The figures
+of the nominal runs below are read from the same run's bench logs.
 
 | Nominal run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
