@@ -25,16 +25,16 @@ comparator, so that no trim is needed.
 ## Results
 
 The table below is signoff's own table (`spec/table.md`) from one `.ci/run` in a fresh clone of
-commit e5f0036, started 2026-12-21 at 16:59 UTC on this project's eight-core machine. Its spec
-check ended SIGNOFF OPEN with 15 of 26 items met: every row that failed stands in
-`signoff/pending`, so nothing is signed off yet. Every transistor figure comes from the schematic
-with estimated wire loads. The logic rows come from Icarus on the RTL and the routed netlist, and
-from the OpenROAD flow. The drawn phase detector passed its own configuration in the same run
-(SIGNOFF PASS: 0 DRC errors, an LVS match, its extracted offset row at five corners and its
-planted layout fault caught), but no bench of the main configuration simulates its extracted
-netlist yet. Rows with mismatch samples are judged at tt over their samples. Each row that the
-specification binds at every corner also has a nominal row at all five corners, which reads
-"not measured" while any corner gives no figure.
+commit 798e174, started 2026-12-21 at 20:27 UTC on an eight-core machine; the run of e5f0036 (16:59
+UTC the same day) gave the same table row for row. Its spec check ended SIGNOFF OPEN with 15 of 26
+items met: every row that failed stands in `signoff/pending`, so nothing is signed off yet. Every
+transistor figure comes from the schematic with estimated wire loads. The logic rows come from
+Icarus on the RTL and the routed netlist, and from the OpenROAD flow. The drawn phase detector
+passed its own configuration in the same run (SIGNOFF PASS: 0 DRC errors, an LVS match, its
+extracted offset row at five corners and its planted layout fault caught), but no bench of the main
+configuration simulates its extracted netlist yet. Rows with mismatch samples are judged at tt over
+their samples. Each row that the specification binds at every corner also has a nominal row at all
+five corners, which reads "not measured" while any corner gives no figure.
 
 The every-corner detection rows now read the whole-circuit run. The search ends 0.720 us after EN
 at every corner (three clocks for bits 7 to 4, two for bits 3 to 0), against 0.939 us before. The
@@ -100,21 +100,21 @@ captures taken as single samples of the TIA outputs: 1.257 degrees and 0.0132 wh
 captures sit at one LO phase, 2.173 and 0.0211 at any three phases, with 1.44 and 1.54 mV of
 2.4 GHz ripple on I and Q (datasheet, Operation).
 
-The spec check took 2377 s and the planted faults 946 s. `.ci/run` took 57.4 minutes of wall time
-(16:59:19 to 17:56:44 UTC) and exited with status 0, within the 60 minutes on eight cores that the
-plan allows. Its ngspice runs used 267.7 CPU minutes (user and system time of each ngspice
-process), against the plan's 300: function 92.9 over 5 runs (17.4 to 19.4 each), iqcal 81.4 over
-13 (6.0 to 12.2), detect 44.0 over 5 (7.1 to 10.1), pdown 15.5, dtc 9.3 over 9, the drawn pd's
-offset runs 2.5 and startup 1.1, and in the planted faults the power-down rerun 15.7 and the dtc
-reruns 5.3. The CI run of 5ec3272, on the same circuits and benches with the same table, took 93.5
-minutes and 498.9 CPU minutes on the machine of that day; nothing simulated changed between the
-two, so we take the halving for the machine's, and expect CI not to fit on a machine like that
-one. Against the plan's shares, the whole-circuit runs (92.9 against 75), iqcal (81.4 against 65)
-and detect (44.0 against 30) are still over, and the power-down run, late in the locked order, ran
-from 17:25 to 17:41 UTC and ended the spec check, and its rerun by the clock-gate fault took most
-of the planted faults' 946 s after it (design notes, Cost of the CI run after the shorter search).
-`.ci/run` prints the CPU of every run, the total and the wall time it means on eight and on two
-cores after the pending list.
+The spec check took 3227 s and the planted faults 857 s. `.ci/run` took 71.5 minutes of wall time
+(20:27:34 to 21:39:04 UTC) and exited with status 0, 11.5 minutes over the 60 on eight cores that
+the plan allows. Its ngspice runs used 387.5 CPU minutes (user and system time of each ngspice
+process), 87.5 over the plan's 300: function 138.2 over 5 runs (27.1 to 28.7 each), iqcal 130.0 over
+13 (0.2 at the slow corners, where no LO runs, and 8.9 to 18.7 elsewhere), detect 63.5 over 5 (9.7
+to 14.8), pdown 15.6, dtc 13.5 over 9, the drawn pd's offset runs 5.1, startup 1.5 and stab 0.1, and
+in the planted faults the power-down rerun 14.2 and the dtc reruns 5.9. The same circuits and
+benches took 57.4 minutes and 267.7 CPU minutes in the CI run of e5f0036 and 93.5 and 498.9 in that
+of 5ec3272, each on the machine of its session, so whether CI fits the plan depends on the machine.
+Against the plan's shares, the whole-circuit runs (138.2 against 75), iqcal (130.0 against 65) and
+detect (63.5 against 30) are over, as in both earlier runs. The power-down run, late in the locked
+order, ran from 21:09 to 21:24 UTC and ended the spec check, and its rerun by the clock-gate fault
+took nearly all of the planted faults' 857 s after it (design notes, Cost of the CI run after the
+shorter search). `.ci/run` prints the CPU of every run, the total and the wall time it means on
+eight and on two cores after the pending list.
 
 ## Using it
 
