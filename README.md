@@ -25,9 +25,9 @@ comparator, so that no trim is needed.
 ## Results
 
 The table below is signoff's own table (`spec/table.md`) from one `.ci/run` in a fresh clone of
-commit 798e174, started 2026-12-21 at 20:27 UTC on an eight-core machine; the run of e5f0036 (16:59
-UTC the same day) gave the same table row for row. Its spec check ended SIGNOFF OPEN with 15 of 26
-items met: every row that failed stands in `signoff/pending`, so nothing is signed off yet. Every
+commit 4d9cdee, started 2026-12-22 at 00:06 UTC on an eight-core machine; the runs of 798e174 and
+e5f0036 (2026-12-21) gave the same table row for row. Its spec check ended SIGNOFF OPEN with 15 of
+26 items met: every row that failed stands in `signoff/pending`, so nothing is signed off yet. Every
 transistor figure comes from the schematic with estimated wire loads. The logic rows come from
 Icarus on the RTL and the routed netlist, and from the OpenROAD flow. The drawn phase detector
 passed its own configuration in the same run (SIGNOFF PASS: 0 DRC errors, an LVS match, its
@@ -49,7 +49,7 @@ tt). The step figures are read a few LO periods after each code change, with the
 ascending order. The off plates of the bank float, so a code keeps creeping long after that, and
 the step grows as the plates settle: the figures understate the settled step, and at the fast
 corners, where they are met, the settled step lies closer to the limit than they show. The figures
-of the nominal runs below are read from the same run's bench logs.
+of the nominal runs below are read from the bench logs of the run of 798e174.
 
 | Nominal run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -100,20 +100,21 @@ captures taken as single samples of the TIA outputs: 1.257 degrees and 0.0132 wh
 captures sit at one LO phase, 2.173 and 0.0211 at any three phases, with 1.44 and 1.54 mV of
 2.4 GHz ripple on I and Q (datasheet, Operation).
 
-The spec check took 3227 s and the planted faults 857 s. `.ci/run` took 71.5 minutes of wall time
-(20:27:34 to 21:39:04 UTC) and exited with status 0, 11.5 minutes over the 60 on eight cores that
-the plan allows. Its ngspice runs used 387.5 CPU minutes (user and system time of each ngspice
-process), 87.5 over the plan's 300: function 138.2 over 5 runs (27.1 to 28.7 each), iqcal 130.0 over
-13 (0.2 at the slow corners, where no LO runs, and 8.9 to 18.7 elsewhere), detect 63.5 over 5 (9.7
-to 14.8), pdown 15.6, dtc 13.5 over 9, the drawn pd's offset runs 5.1, startup 1.5 and stab 0.1, and
-in the planted faults the power-down rerun 14.2 and the dtc reruns 5.9. The same circuits and
-benches took 57.4 minutes and 267.7 CPU minutes in the CI run of e5f0036 and 93.5 and 498.9 in that
-of 5ec3272, each on the machine of its session, so whether CI fits the plan depends on the machine.
-Against the plan's shares, the whole-circuit runs (138.2 against 75), iqcal (130.0 against 65) and
-detect (63.5 against 30) are over, as in both earlier runs. The power-down run, late in the locked
-order, ran from 21:09 to 21:24 UTC and ended the spec check, and its rerun by the clock-gate fault
-took nearly all of the planted faults' 857 s after it (design notes, Cost of the CI run after the
-shorter search). `.ci/run` prints the CPU of every run, the total and the wall time it means on
+The spec check took 1486 s and the planted faults 759 s. `.ci/run` took 39.0 minutes of wall time
+(00:06:03 to 00:45:05 UTC) and exited with status 0, inside the 60 on eight cores that the plan
+allows. Its ngspice runs used 166.6 CPU minutes (user and system time of each ngspice process),
+inside the plan's 300: function 50.5 over 5 runs (9.7 to 10.5 each), iqcal 51.6 over 13 (0.1 at
+the slow corners, where no LO runs, and 4.0 to 7.3 elsewhere), detect 28.5 over 5 (4.4 to 6.7),
+pdown 10.5, dtc 6.6 over 9, the drawn pd's offset runs 1.8, startup 0.7 and stab under 0.1, and in
+the planted faults the power-down rerun 12.6 and the dtc reruns 3.8. Every bench is inside its
+share of the plan, but some single runs are over theirs: two iqcal runs (6.7 and 7.3 against 5),
+three detect runs (6.2 to 6.7 against 6), and the power-down run and its rerun (10.5 and 12.6
+against 8). The same circuits and benches took 71.5 minutes and 387.5 CPU minutes in the CI run of
+798e174, 57.4 and 267.7 in that of e5f0036 and 93.5 and 498.9 in that of 5ec3272, each on the
+machine of its session, so whether CI fits the plan depends on the machine. In the slower runs the
+power-down run, late in the locked order, ended the spec check, and its rerun by the clock-gate
+fault took nearly all of the planted faults' time after it (design notes, Cost of the CI run after
+the shorter search). `.ci/run` prints the CPU of every run, the total and the wall time it means on
 eight and on two cores after the pending list.
 
 ## Using it
