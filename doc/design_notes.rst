@@ -675,13 +675,9 @@ Cost of the CI run after the shorter search
    run goes to its last 144 ns, with the 0 dBm PA and, for the last 62 ns, the 2.4 GHz clock
    running, and that is where a cheaper power-down run must be found.
 
-   The CI run of commit e5f0036 (2026-12-21 at 16:59 UTC), on the same circuits and benches, gave
-   the same table as that of 5ec3272 row for row in 57.4 minutes and 267.7 CPU minutes of ngspice
-   (README, Results), the CI run of 798e174 (2026-12-21 at 20:27 UTC) gave it again in 71.5
-   minutes and 387.5 CPU minutes, and that of 4d9cdee (2026-12-22 at 00:06 UTC) in 39.0 minutes
-   and 166.6 CPU minutes. Nothing that is simulated changed between the four commits, so
-   the spread of every run's CPU is the machine's, and CI meets the plan's 60 minutes and 300 CPU
-   minutes on some of these machines and not on others.
+   The later CI runs of e5f0036, 798e174 and 4d9cdee, on the same circuits and benches, gave the
+   same table as that of 5ec3272 row for row; their wall times and CPU, which spread with the
+   machine from inside the plan to over it, are in the README (Results).
 
 DTC steps under mismatch (open)
    In the CI run's four mismatch samples at tt, the largest step of the dtc sweep is 3.25 to
